@@ -1,0 +1,39 @@
+# Bukvos build, decision and test targets
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+CHECKED := $(filter-out $(LOCKED),$(CONFIGS))
+
+.PHONY: all setup decision test unit signoff pending clean
+
+all: cosim synth
+
+include mk/logic.mk
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# one whole decision at the typical corner, RTL sequencer under d_cosim
+decision: build/.setup cosim
+	$(SIGNOFF) sim signoff/bukvos.toml arbiter --corner tt
+
+unit: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+test: build/.setup all unit rtl-test signoff pending
+
+signoff: build/.setup all
+	$(SIGNOFF) lock
+	set -e; for config in $(CHECKED); do $(SIGNOFF) run $$config; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+* arbiter: one whole decision of the IP on transistors, sequencer RTL under d_cosim
+.include ../spice/bukvos.sp
+.include sequencer_rtl.sp
+.include harvester.sp
+.param amplitude=0.870 crossing=1m start_offset=30.52u
+.param expected={(amplitude>0.533)+(amplitude>0.753)+(amplitude>1.065)}
+.param start_time={crossing+start_offset}
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vreference reference 0 0.6
+Rreference reference vref 10k
+
+* clock, reset, enable and start through 1 kOhm
+* smooth 32.768 kHz clock, edges of about 200 ns and no breakpoints
+Bclock clock_source 0 V={vdd}*0.5*(1+tanh(sin(2*3.14159265*32768*(time-10u))/0.02))
+Rclock clock_source clk 1k
+Vreset reset_source 0 PWL(0 0 60u 0 60.01u {vdd})
+Rreset reset_source rst_n 1k
+Venable enable_source 0 PWL(0 0 20u 0 20.01u {vdd})
+Renable enable_source en 1k
+Vstart start_source 0 PWL(0 0 {start_time} 0 {start_time+10n} {vdd})
+Rstart start_source start 1k
+
+* harvester with its rectifier
+Xharvester pzp pzn rect_off ip_pos rectified vdd harvester amplitude={amplitude} crossing={crossing}
+
+* the IP and its loads
+Xdut vdd 0 pzp pzn vref vs_out clk rst_n en start ip_pos rect_off vcr0 vcr1 valid over bukvos
+XCadc vs_out 0 cap_cmim w=18.2u l=18.2u
+Xload_vcr0 vcr0_b vcr0 vdd 0 sg13g2_inv_1
+Xload_vcr1 vcr1_b vcr1 vdd 0 sg13g2_inv_1
+Xload_valid valid_b valid vdd 0 sg13g2_inv_1
+Xload_over over_b over vdd 0 sg13g2_inv_1
+Xload_rect rect_off_b rect_off vdd 0 sg13g2_inv_1
+
+* measured in .control, so that each measure runs once
+.csparam stop_time={start_time+11m}
+.csparam start_time={start_time}
+.csparam expected={expected}
+.csparam half_supply={vdd/2}
+
+.control
+set num_threads=1
+tran 10u $&stop_time 0 10u
+shell rm -f stress.raw
+write stress.raw
+
+meas tran valid_time when v(valid)=$&half_supply rise=1 from=$&start_time
+let read_time = valid_time + 30.52e-6
+meas tran vcr0_level find v(vcr0) at=$&read_time
+meas tran vcr1_level find v(vcr1) at=$&read_time
+meas tran over_level find v(over) at=$&read_time
+meas tran vs_out_v find v(vs_out) at=$&read_time
+meas tran gate_max_v max v(xdut.xsampler.gate)
+meas tran pzp_min_v min v(pzp)
+meas tran pzn_min_v min v(pzn)
+
+let latency_cycles = (valid_time - start_time) * 200
+let code = (vcr0_level gt half_supply) + 2 * (vcr1_level gt half_supply)
+let code_error = code - expected
+let over_flag = over_level gt half_supply
+let electrode_min_v = pzp_min_v
+if pzn_min_v lt pzp_min_v
+  let electrode_min_v = pzn_min_v
+end
+print latency_cycles code code_error over_flag electrode_min_v
+.endc
+.end

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below
+was worked as a concrete case and fixed in the plan before any circuit was drawn. A second pass over the plan found
+cases C1 to C6, taken along with the first transistor-level cut. The last column names the run or test that covers
+each finding, or says that it is not built yet. Figures come from the schematic unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Typical corner, 1.30 V, start one clock after an upward crossing. The port stands at 2.99 V when RESET begins,
+       and a switch closed at once boosts its gate to about 4.2 V.
+     - Serious
+     - The sampling switch closes only at clock 6 of RESET, after the port switches have taken pzp to ground.
+     - ``arbiter`` rows ``gate_drive`` (1.30 V) and ``device_stress`` (1.30 and 3.0 V), every corner.
+   * - R2
+     - Start inside a negative half-period after a flip. Grounding only the far electrode pushes the sampled one
+       towards -3 V.
+     - Serious
+     - Two electrode pins, each grounded by its own hv switch, so Cp is shorted through ground.
+     - Own rows ``reset_after_flip_stress`` and ``reset_after_flip_electrode``: an ``arbiter`` run starting 2.6 ms
+       after an upward crossing, printing ``stress_max_v`` and ``electrode_min_v``, every corner.
+   * - R3
+     - Fast corner, 3.3 V storage rail, negative half-period. A reset gate driven from the storage rail sees 3.306 V
+       gate to source.
+     - Serious
+     - The port switches are gated from vdd through kit cells. Nothing uses the storage rail.
+     - ``device_stress`` at fast.
+   * - R4
+     - Slow corner, start 10 clocks before an upward crossing. TRACK starts 12 clocks after bias_en, the buffer output
+       still sits near its rail, and comparator 3 reports overrange at any amplitude.
+     - Serious
+     - Comparator 3 is ignored until 20 clocks after bias_en.
+     - Own row ``slow_buffer_start_code``: an ``arbiter`` run at slow, 0.435 V, start 10 clocks before an upward
+       crossing. The logic bench case with a slowly starting buffer is not built yet.
+   * - R5
+     - Fast corner, 70 C, en low. A 100-cell sequencer leaks 31 to 36 nA at -40 C and more at 70 C, against 50 nA
+       for the whole IP.
+     - Serious
+     - The sequencer sits behind an hv PMOS header switched by en. Its outputs are clamped low and vcr, valid and
+       over stay in kit latches on vdd.
+     - ``power`` row ``powerdown_current`` at fast.
+   * - R6
+     - Fast corner, 70 C, start just after an upward crossing. vs floats 5.1 ms and 2.5 pA moves V_S by 6.4 to
+       7.1 mV, above the low threshold's 10.7 mV with the random term.
+     - Serious
+     - mid_rst is released with the positive electrode at the upward crossing, while vh is 0 V. vs leakage is
+       budgeted at 0.7 pA, and vs is reset through a T switch whose middle node follows the buffer output.
+     - ``thresholds`` releases vs at vh = 0 as the sequencer does. Own rows ``threshold_low_nominal``,
+       ``threshold_mid_nominal`` and ``threshold_high_nominal`` hold the error at every corner.
+   * - R7
+     - Fast corner, cap bcs. A 10 um² input pair with its n-well on a rail puts 22 to 28 fF on vs, a slope error of
+       1.5 to 1.9%.
+     - Serious
+     - The input pair's n-well is tied to its common source, and vs carries at most 10 fF.
+     - ``transfer`` row ``slope`` at every corner (schematic now, extracted core once drawn).
+   * - R8
+     - Typical corner. The low threshold summed to 10.3 of 10.7 mV before kickback and the reference's source drop.
+     - Minor
+     - Offset sigma budgets of 1.0 mV (buffer) and 1.2 mV (comparator), kickback 0.5 mV.
+     - ``thresholds`` row ``threshold_low``, 30 mismatch samples.
+   * - R9
+     - Overrange at 10 V: a 1.9 V input plus 1.32 V boost is 3.2 V, not 3.0 V.
+     - Minor
+     - The plan states 3.2 V for 2·V_OC up to 10 V.
+     - ``device_stress`` at 3.0 V. The logic bench overdrive case is not built yet.
+   * - R10
+     - A one-clock low glitch of ip_pos 0.5 ms into TRACK at 0.870 V gave code 0.
+     - Minor
+     - State changes need 3 clocks of a stable synchronised ip_pos. The raw gates still set the sampling instants.
+     - Icarus bench ``tests/rtl/sequencer_tb.sv``, glitch case.
+   * - R11
+     - A storage-rail level shifter could power up with the reset switch on and short the harvester.
+     - Minor
+     - Removed with R3.
+     - A power-up run of the whole IP with the harvester swinging is not built yet.
+   * - R12
+     - With clk gated by en low, IDLE was never entered and rect_off could stay high.
+     - Minor
+     - en low removes the sequencer's supply and the clamps hold every output low.
+     - ``power`` bench (en low for 1 ms, then a decision). The case of en falling in mid-decision is not built yet.
+   * - R13
+     - vs_out switched off as valid rose.
+     - Minor
+     - SHOW keeps bias and buffer on for 32 clocks.
+     - ``arbiter`` prints ``vs_out_v``, read one clock after valid rises.
+   * - R14
+     - Raising the divider's ground plate to cure a leaky input pair pushes V_S towards the PMOS pair's ceiling.
+     - Minor
+     - Measure the gate current first, then change only the pair's oxide, with its well on its source.
+     - ``ota`` bench prints ``gate_current_pa``. Own row ``ota_gate_current`` holds it to 0.3 pA at fast and 70 C.
+   * - C1
+     - 0.87 V. While the rectifier is open, no current reaches its zero-current detector, so ip_pos cannot report
+       the crossings that end RESET and TRACK. The bench drives a perfect ip_pos.
+     - Serious
+     - An in-IP detector that works with the rectifier open (current sign across the port switch in RESET, slope of
+       pzp in TRACK) is needed.
+     - Not built yet. Listed in ``signoff/pending`` as ``zero_current_detector``.
+   * - C2
+     - Code 2 latched, en low, then en high. The sequencer's flops wake unknown, and pulsing rst_n would clear the
+       retained code.
+     - Serious
+     - logic_power derives the sequencer's reset from en and vdd_logic, released through a two-flop synchroniser.
+       Only rst_n clears the retention latches.
+     - ``power`` bench raises en without a rst_n pulse and checks the retained code.
+   * - C3
+     - The real crossing falls 3 clocks after RESET entry. The debounced exit comes at clock 8 and is accepted, but
+       mid_rst never turned on and vs was never reset.
+     - Serious
+     - Abort unless the debounced exit comes at least 13 clocks after entry. gnd_n stays on after an abort.
+     - Icarus bench ``tests/rtl/sequencer_tb.sv``, abort case.
+   * - C4
+     - Negative half-period, pzn at 3.06 V. Equal port switches turned on together drive pzp to about -0.3 V, and an
+       open bridge device then sees 3.36 V.
+     - Serious
+     - pzp's switch is 200 um wide with a fast driver, pzn's 30 um with a slow one, so pzp stays within 50 mV of
+       ground while Cp discharges through pzn's saturated switch.
+     - ``arbiter`` prints ``electrode_min_v``. ``stress_max_v`` includes the bench bridge's terminal pairs.
+   * - C5
+     - The droop bench kept pzp high. In use, pzp is the low electrode at -0.1 V during DECIDE and SHOW, where the
+       switch's subthreshold leakage is ten times higher.
+     - Serious
+     - The switch is 0.4 um wide and 2 um long (2 pA from vh at Vgs = +0.1 V, fast, 70 C).
+     - ``droop`` bench takes pzp to -0.1 V from 0.35 ms after the hold to the end of the 1 ms.
+   * - C6
+     - valid rises and the user raises start 10 clocks later, during SHOW. Only IDLE answered start, so the request
+       was lost and the old code read as new.
+     - Minor
+     - A rising start in SHOW clears valid and goes straight to ARM, which ends the vs_out hold early.
+     - Icarus bench ``tests/rtl/sequencer_tb.sv``, start-in-SHOW case.

@@ -1,0 +1,52 @@
+# Sequencer RTL tests, cosimulation build and synthesis to kit cells
+
+LOGIC_BUILD ?= build
+LOGIC_RTL := rtl/sequencer.sv
+LOGIC_TESTS := reset_test sequencer_tb
+LOGIC_CELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+
+.PHONY: rtl-test cosim synth logic-clean
+
+$(LOGIC_BUILD)/rtl:
+	mkdir -p $@
+
+$(LOGIC_BUILD)/rtl/%.vvp: tests/rtl/%.sv $(LOGIC_RTL) | $(LOGIC_BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -o $@ $(LOGIC_RTL) $<
+
+# every bench prints PASS or FAIL lines; a bench that stops early counts as a failure
+rtl-test: $(LOGIC_TESTS:%=$(LOGIC_BUILD)/rtl/%.vvp)
+	@passed=0; failed=0; \
+	for bench in $(LOGIC_TESTS); do \
+	  $(VVP) -n $(LOGIC_BUILD)/rtl/$$bench.vvp > $(LOGIC_BUILD)/rtl/$$bench.log 2>&1; \
+	  grep -E '^(PASS|FAIL)' $(LOGIC_BUILD)/rtl/$$bench.log; \
+	  if ! grep -q "^$$bench: .* passed, .* failed" $(LOGIC_BUILD)/rtl/$$bench.log; then \
+	    echo "FAIL $$bench did not finish"; failed=$$((failed + 1)); fi; \
+	  passed=$$((passed + $$(grep -c '^PASS' $(LOGIC_BUILD)/rtl/$$bench.log))); \
+	  failed=$$((failed + $$(grep -c '^FAIL' $(LOGIC_BUILD)/rtl/$$bench.log))); \
+	done; \
+	echo "failures = $$failed"; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+# compiled RTL for d_cosim in benches/sequencer_rtl.sp
+cosim: $(LOGIC_BUILD)/sequencer.vvp
+
+$(LOGIC_BUILD)/sequencer.vvp: $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+synth: $(LOGIC_BUILD)/sequencer_cells.sp
+
+$(LOGIC_BUILD)/sequencer_synth.json: $(LOGIC_RTL) scripts/synth.tcl
+	mkdir -p $(LOGIC_BUILD)
+	BUILD=$(LOGIC_BUILD) $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth.tcl
+
+$(LOGIC_BUILD)/sequencer_cells.sp: $(LOGIC_BUILD)/sequencer_synth.json scripts/netlist_to_spice.py
+	python3 scripts/netlist_to_spice.py $< $@ --cells $(LOGIC_CELL_SPICE)
+
+logic-clean:
+	rm -rf $(LOGIC_BUILD)/rtl $(LOGIC_BUILD)/sequencer.vvp $(LOGIC_BUILD)/sequencer_synth.* \
+	  $(LOGIC_BUILD)/sequencer_cells.sp $(LOGIC_BUILD)/synth.log

@@ -1,0 +1,57 @@
+* sampler: bootstrapped hv sampling switch, hold and 1/4 divider array, vs reset
+.subckt sampler pzp vh vs sample mid_rst vbuf vdd vss
+
+* phase inverters
+Xinvert_sample sample_b sample vdd vss sg13g2_inv_1
+Xinvert_reset mid_rst_b mid_rst vdd vss sg13g2_inv_1
+
+* sampling switch
+XMswitch pzp gate vh vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow and long: 2 pA from vh at Vgs = +0.1 V, ff 70 C; 5 us time constant on 2.4 pF is ample at 200 Hz
+
+* boost capacitor, one array unit
+XCboost top bottom cap_cmim w=18.2u l=18.2u ; 497 fF against about 15 fF on gate, so Vgs = 0.97 vdd
+XMcharge_bottom bottom sample_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in far less than a clock
+XMcharge_top vdd gate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, the highest node in either phase
+XMinput bottom gate pzp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; puts the capacitor under the input in track
+
+* gate drive
+XMtop_gate gate pgate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate rises in tens of ns
+XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice Mtop_gate so the gate falls while Mtop_gate is still on
+XMpgate_up pgate gate top top sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds Mtop_gate off in hold
+XMpgate_down pgate gate bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps Mtop_gate at Vgs = -vdd in track
+XMkick pgate sample bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts the track phase before the gate is up
+
+* hold capacitor, C_H = 4 units
+XChold1 vh vss cap_cmim w=18.2u l=18.2u ; unit of the array, 500 fF
+XChold2 vh vss cap_cmim w=18.2u l=18.2u
+XChold3 vh vss cap_cmim w=18.2u l=18.2u
+XChold4 vh vss cap_cmim w=18.2u l=18.2u
+
+* divider, C_A = 1 and C_B = 3 units, vs on top plates only
+XCupper vs vh cap_cmim w=18.2u l=18.2u ; bottom plate parasitic lands on vh, where it costs nothing
+XClower1 vs vss cap_cmim w=18.2u l=18.2u
+XClower2 vs vss cap_cmim w=18.2u l=18.2u
+XClower3 vs vss cap_cmim w=18.2u l=18.2u
+
+* dummy ring
+XCdummy1 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy2 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy3 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy4 vss vss cap_cmim w=18.2u l=18.2u
+
+* vs reset, a T switch whose middle node follows vbuf while open
+XMreset_vs vs mid_rst reset_middle vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; hv for low leakage, 0.2 fF on vs
+XMreset_ground reset_middle mid_rst vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; vs to 0 within a clock
+XMreset_follow reset_middle mid_rst_b vbuf vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; leaves Mreset_vs with no drain-source voltage
+
+* estimated wire and plate loads
+XCwire_vh vh vss cparasitic c=15f
+XCwire_vs vs vss cparasitic c=6f
+XCwire_gate gate vss cparasitic c=4f
+XCwire_top top vss cparasitic c=3f
+XCwire_bottom bottom vss cparasitic c=8f
+XCwire_pgate pgate vss cparasitic c=1f
+XCwire_middle reset_middle vss cparasitic c=1f
+XCwire_sample_b sample_b vss cparasitic c=1f
+XCwire_reset_b mid_rst_b vss cparasitic c=1f
+.ends sampler

@@ -1,0 +1,13 @@
+* Pin order of the kit cells used by the converter tests
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_buf_2 X A VDD VSS
+.ends
+.subckt sg13g2_buf_4 X A VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_tielo L_LO VDD VSS
+.ends
