@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 CHECKED := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all setup decision test unit signoff pending clean
+.PHONY: all setup decision test unit signoff pending plots clean
 
 all: cosim synth
 
@@ -15,7 +15,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
 # one whole decision at the typical corner, RTL sequencer under d_cosim
@@ -37,3 +37,9 @@ pending:
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last signoff run at tt (schematic)
+RUNS := build/signoff/bukvos/spec
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements-plots.txt
+	$(PYTHON) scripts/plot_results.py --transfer $(RUNS)/transfer/tt --arbiter $(RUNS)/arbiter/tt_amplitude_0.87 --out doc

@@ -1,4 +1,5 @@
-`timescale 1ns/1ps
+// The 100 ns precision lets d_cosim absorb ngspice stepping back a few ns after a digital event.
+`timescale 1us/100ns
 
 // Runs one 2*V_OC decision per rising start: wait for a negative half-period, reset the
 // harvester and the divider, track the positive half-period, then let the three comparators
@@ -61,6 +62,7 @@ module sequencer (
   logic start_meta, start_sync, start_prev, start_rise;
 
   logic reset_window, mid_window, track_window;
+  logic hold_p;
   logic strobe_lm_enable, strobe_h_enable;
   logic armed, over_seen;
   logic warm, overrange_trip, timeout, restart;
@@ -126,6 +128,7 @@ module sequencer (
       rect_off <= 1'b0;
       gnd_n <= 1'b0;
       reset_window <= 1'b0;
+      hold_p <= 1'b0;
       mid_window <= 1'b0;
       track_window <= 1'b0;
       bias_en <= 1'b0;
@@ -152,6 +155,12 @@ module sequencer (
       end
 
       reset_window <= (next_state == RESET);
+
+      // After an abort pzp stays grounded with pzn until the next RESET, so Cp stays
+      // discharged. Released, pzp would swing to 2*V_OC and then discharge through its
+      // wide switch against pzn's narrow one, driving pzn below ground.
+      if (state == RESET && next_state == ARM) hold_p <= 1'b1;
+      else if (next_state != ARM) hold_p <= 1'b0;
       mid_window <= (next_state == RESET) && (next_timer >= MID_CLOCK);
       track_window <= ((next_state == RESET) && (next_timer >= TRACK_CLOCK))
                       || ((next_state == TRACK) && !overrange_trip);
@@ -194,7 +203,7 @@ module sequencer (
   assign code1 = code[1];
 
   // raw gates on the asynchronous ip_pos, so the sampling instants do not wait for a clock
-  assign rst_p = reset_window & ~ip_pos;
+  assign rst_p = (reset_window & ~ip_pos) | hold_p;
   assign mid_rst = mid_window & ~ip_pos;
   assign sample = track_window & (ip_pos | ~armed);
 

@@ -158,6 +158,7 @@ module sequencer_tb;
     real started_ns, periods;
     logic rect_off_dropped = 1'b0;
     logic aborted = 1'b0;
+    logic pzp_released = 1'b0;
     above_low = 1'b1;
     above_mid = 1'b1;
     above_high = 1'b0;
@@ -174,6 +175,7 @@ module sequencer_tb;
           @(negedge rect_off or posedge clk);
           if (!rect_off && !valid_d) rect_off_dropped = 1'b1;
           if (dut.state == ARM && rect_off) aborted = 1'b1;
+          if (dut.state == ARM && rect_off && !rst_p) pzp_released = 1'b1;
         end
       end
       wait_valid(started_ns, periods);
@@ -182,6 +184,7 @@ module sequencer_tb;
     #1;
     check("abort: RESET shorter than 13 clocks returns to ARM", aborted);
     check("abort: rect_off and gnd_n held through the abort", !rect_off_dropped);
+    check("abort: pzp held to ground until the next RESET", !pzp_released);
     check("abort: code after one more period", {code1, code0} == 2'd2 && periods > 1.5);
     repeat (40) @(posedge clk);
   endtask
