@@ -18,9 +18,10 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-# one whole decision at the typical corner, RTL sequencer under d_cosim
+# one whole decision at the typical corner, RTL sequencer under d_cosim, start one clock after an upward crossing
+AMPLITUDE ?= 0.87
 decision: build/.setup cosim
-	$(SIGNOFF) sim signoff/bukvos.toml arbiter --corner tt
+	$(SIGNOFF) sim signoff/bukvos.toml arbiter --corner tt --at amplitude=$(AMPLITUDE) --at start_offset=30.52e-6
 
 unit: build/.setup
 	$(PYTHON) -m pytest -q tests

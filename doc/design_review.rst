@@ -47,7 +47,9 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Serious
      - The sequencer sits behind an hv PMOS header switched by en. Its outputs are clamped low and vcr, valid and
        over stay in kit latches on vdd.
-     - ``power`` row ``powerdown_current`` at fast.
+     - ``power`` row ``powerdown_current`` at fast, not measured yet because the synthesised sequencer does not
+       simulate on transistors. Own row ``logic_power_down`` holds the header, clamps and retention latches to
+       15 nA, every corner.
    * - R6
      - Fast corner, 70 C, start just after an upward crossing. vs floats 5.1 ms and 2.5 pA moves V_S by 6.4 to
        7.1 mV, above the low threshold's 10.7 mV with the random term.
@@ -86,7 +88,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - With clk gated by en low, IDLE was never entered and rect_off could stay high.
      - Minor
      - en low removes the sequencer's supply and the clamps hold every output low.
-     - ``power`` bench (en low for 1 ms, then a decision). The case of en falling in mid-decision is not built yet.
+     - ``logic_power`` bench (outputs clamped low while en is low). The whole-IP power bench and the case of en
+       falling in mid-decision do not run yet.
    * - R13
      - vs_out switched off as valid rose.
      - Minor
@@ -110,7 +113,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Serious
      - logic_power derives the sequencer's reset from en and vdd_logic, released through a two-flop synchroniser.
        Only rst_n clears the retention latches.
-     - ``power`` bench raises en without a rst_n pulse and checks the retained code.
+     - Own rows ``logic_power_retained``, ``logic_power_cleared`` and ``logic_power_reset_held`` on the
+       ``logic_power`` bench, every corner. The whole-IP power bench does not run yet.
    * - C3
      - The real crossing falls 3 clocks after RESET entry. The debounced exit comes at clock 8 and is accepted, but
        mid_rst never turned on and vs was never reset.
@@ -122,7 +126,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        open bridge device then sees 3.36 V.
      - Serious
      - pzp's switch is 200 um wide with a fast driver, pzn's 30 um with a slow one, so pzp stays within 50 mV of
-       ground while Cp discharges through pzn's saturated switch.
+       ground while Cp discharges through pzn's saturated switch. After an aborted RESET both electrodes stay
+       grounded until the next RESET, so pzp is never the high electrode there.
      - ``arbiter`` prints ``electrode_min_v``. ``stress_max_v`` includes the bench bridge's terminal pairs.
    * - C5
      - The droop bench kept pzp high. In use, pzp is the low electrode at -0.1 V during DECIDE and SHOW, where the

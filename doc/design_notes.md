@@ -13,11 +13,28 @@ runs at the corner named.
   capacitor had no charge and the gate stayed at 0.3 V. Every bench now starts with at least 20 us of hold before
   the first track phase, as the sequencer gives in RESET.
 
+- **The buffer's dead zone costs an offset.** vs starts each track phase at 0 V, below the buffer's 50 mV input
+  floor, where the buffer output rests near 20 mV and its hv input pair's gate capacitance (about 1 pF) is no longer
+  bootstrapped by the tail. vs lags vh/4 until the buffer comes into range, and the held V_S is low by a constant
+  1.9 mV (slow), 3.0 mV (typical) and 6.6 mV (fast) in the transfer bench. The slope and linearity are not
+  affected, but at fast the offset moves the low threshold by about +5% of 2·V_OC. Not fixed yet. The two cures
+  are a buffer whose input works down to 0 V, or a vs reset level inside the buffer's range with the ladder taps
+  moved by the same amount.
+
 ## Port switches
 
 - **Equal port switches drive the low electrode below ground.** Cp's discharge current through the high electrode's
   switch returns through the low one. The pzp switch is now 200 um with a buf_8 driver and the pzn switch 30 um with
   a buf_1 driver, so pzp stays within 42 mV of ground at typical while pzn discharges from 2.99 V in 4 clocks.
+
+- **The release dumped the pzp switch's channel charge into both electrodes.** With a 1 ns gate fall, the 200 um
+  switch's channel charge drove pzp and pzn together to -86 mV for a nanosecond at the upward crossing, through
+  pzn's switch. The pzp gate is now driven through 10 kOhm of rppd (4 ns) and the pzn gate through 300 kOhm of
+  rhigh (20 ns), so the dip is 3 mV and pzp's switch is still on first at RESET entry.
+- **An aborted RESET left pzp free.** After an abort pzp swung to 2·V_OC with pzn grounded, and the next RESET
+  discharged Cp through pzp's wide switch against pzn's narrow one, driving pzn to -0.68 V (arbiter, 0.87 V,
+  start 10 clocks before an upward crossing). The sequencer now holds rst_p with gnd_n from an abort until the
+  next RESET, so Cp stays shorted.
 
 ## Buffer and bias
 
@@ -38,6 +55,45 @@ runs at the corner named.
   resistor brings it to 0.37 nA.
 - **45 degrees of phase margin at fast** with Rz = 0.95 MOhm and Cc = 0.49 pF. Rz is now 3.5 MOhm (rhigh) and Cc
   0.86 pF, giving 64 degrees.
+
+## Comparator and ladder
+
+- **Kickback offset.** The input pair's common source swings about 0.5 V during evaluation, and its gate charge
+  landed on unequal source impedances: -1.3 mV offset with 10 kOhm on inp, -5.7 mV with 200 kOhm and 0.5 pF, and
+  the tap jumping by 50 mV a clock. The inputs are now sampled on 200 fF hold caps with phases from a delayed clock.
+- **Output buffer shoot-through.** The winning output rose through the next gate's threshold at microamp rates and
+  drew 12 uA. Each output now has a pull-up gated by its own buffer.
+- **Kit-cell leakage.** sg13g2_dlygate4sd3_1 alone leaked 8.7 nA at fast and 70 C, and the kit's inv, nand and nor
+  0.4 to 2.8 nA each. Longer thin-oxide NMOS leak more, not less (L = 0.5 um leaks ten times L = 0.13 um). The
+  comparator's gates are now its own, on hv devices, for 0.45 nA idle.
+- **Offset sigma of 1.03 mV** with a 16 um² pair and 0.5 to 1 um² latch devices. It is 0.68 mV with 24 um² and 2 um².
+- **Ladder current at fast is 144 nA** against the 100 nA budget, as rhigh is 25% low at bcs and falls further at
+  70 C. The budget is not a row. It stands as a note in the datasheet.
+- **A wrong-level output glitch.** In the thresholds bench the comparator's output rose to vdd for about 70 ns at
+  the start of some evaluations with 13 mV of input against it, before falling to the right level. A bench that
+  took the first edge read thresholds 5 to 8% low. The bench now reads each comparator through a kit flip-flop
+  5 us into the strobe, as the sequencer does. The glitch itself is not removed yet.
+- **Comparator evaluations stop ngspice.** In the thresholds bench, and once in the arbiter, ngspice stops with
+  "Timestep too small" at the start of a comparator evaluation, naming various nodes (vref, mid_rst, the hold cap
+  node gp, the capture register's clock). Gear or trapezoidal integration, reltol 1e-3 or 1e-4 and itl4 = 100 all
+  stop at the same place. The cause in the comparator is not found yet, so no thresholds run has finished since
+  the capture registers went in.
+
+## Logic supply and sequencer
+
+- **Kit latches broke the power-down budget.** Four sg13g2_dlhrq_1 leaked about 10.5 nA each at fast and 70 C, and
+  the kit's nor2b, or2 and inverters another 8 nA, for 53 nA against 15 nA. Every always-on gate in logic_power is
+  now the block's own on hv devices, for 0.72 nA.
+- **Clamp gate leakage.** Fifteen thin-oxide clamps drew 13.7 nA of gate tunnelling current from their driver. The
+  clamps are sg13_hv_nmos.
+- **d_cosim time reversal.** ngspice stepped back by 8 ns after a digital event, and the Icarus shim stopped the run
+  with "time reversal". The sequencer's time precision is now 100 ns, which the shim takes as its tick.
+- **The synthesised sequencer does not simulate on transistors.** The 197-cell netlist on the kit's cell SPICE
+  stops ngspice with "Timestep too small" within 40 us, with or without the analog blocks, with KLU or SPARSE,
+  trap or gear, and any maximum step. The cause is not found, so the power bench prints no figure yet.
+- **Slow clock edges droop vdd_logic.** With a 200 ns clock edge the 45 flops' clock inverters drew 41 uA through
+  the header, and vdd_logic fell from 1.2 to 0.91 V. The RTL view now takes clk through a kit buffer, and the
+  synthesised view needs a clock input cell and more decoupling before the power bench can be trusted.
 
 ## Benches
 
