@@ -28,13 +28,29 @@ Vtap tap_source 0 DC 0.2
 Rtap tap_source inn 1Meg
 XC_tap inn 0 cap_cmim w=36.5u l=36.5u
 
-* device and its load
+* low tap case: inputs as in the thresholds bench, buffer 15 to 10 mV below the tap, then 1 mV either side
+Vlow_tap low_tap_source 0 DC 0.133
+Rlow_tap low_tap_source low_inn 1Meg
+XC_low_tap low_inn 0 cap_cmim w=36.5u l=36.5u
+Vlow_buffer low_inp_source 0 PWL(0 0.118
++ {delay+0.75*period} 0.118 {delay+0.75*period+1u} 0.121
++ {delay+1.75*period} 0.121 {delay+1.75*period+1u} 0.123
++ {delay+2.75*period} 0.123 {delay+2.75*period+1u} 0.132
++ {delay+3.75*period} 0.132 {delay+3.75*period+1u} 0.134
++ {delay+4.75*period} 0.134 {delay+4.75*period+1u} 0.120
++ {delay+5.75*period} 0.120 {delay+5.75*period+1u} 0.134)
+Rlow_buffer low_inp_source low_inp 10k
+Clow_buffer low_inp 0 0.5p
+
+* devices and their loads
 Xdut inp inn clk out vdd 0 comparator
 XI_load out_load out vdd_bench 0 sg13g2_inv_1
+Xlow low_inp low_inn clk low_out vdd_bench 0 comparator
+XI_low_load low_out_load low_out vdd_bench 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(out) v(inn) v(xdut.op) v(xdut.on) i(v1)
+save v(vdd) v(clk) v(out) v(inn) v(xdut.op) v(xdut.on) v(low_out) i(v1)
 let period = 30.52e-6
 let delay = 5e-6
 
@@ -118,5 +134,57 @@ let supply_na = -supply_a*1e9
 let idle_na = -idle_a*1e9
 let wrong_decisions = wrong
 print decision_us offset_mv kickback_mv kick_peak_mv supply_na idle_na wrong_decisions
+
+* Glitches: every crossing of vdd/2 by either output beyond those that its decided levels
+* need, counted in pairs from the end of the first evaluation. The second run repeats the
+* steps at the thresholds bench's reltol of 1e-3, where a latch with fF nodes can flip unseen.
+set glitch_total = 0
+set low_wrong_total = 0
+foreach pass 0 1
+  if $pass eq 1
+    option reltol=1e-3
+    tran 1n $&stop 0 5n
+  end
+  let half = v(vdd)[0]/2
+  let glitch_from = delay + 0.5*period - 0.1e-6
+  let decided_crossings = 0
+  let low_wrong = 0
+  let previous = -1
+  let previous_low = -1
+  let cycle = 0
+  while cycle le 6
+    let sample = glitch_from + cycle*period
+    let out_level = -1
+    let low_level = -1
+    meas tran out_level find v(out) at=$&sample
+    meas tran low_level find v(low_out) at=$&sample
+    let decided = out_level gt half
+    let low_decided = low_level gt half
+    let low_expected = (cycle eq 4) + (cycle eq 6)
+    if low_decided ne low_expected
+      let low_wrong = low_wrong + 1
+    end
+    if cycle gt 0
+      let decided_crossings = decided_crossings + (decided ne previous) + (low_decided ne previous_low)
+    end
+    let previous = decided
+    let previous_low = low_decided
+    let cycle = cycle + 1
+  end
+  let above = v(out) gt half
+  let low_above = v(low_out) gt half
+  let last = length(time) - 1
+  let before = last - 1
+  let window = time[1,$&last] gt glitch_from
+  let steps = (abs(above[1,$&last] - above[0,$&before]) + abs(low_above[1,$&last] - low_above[0,$&before]))*window
+  let crossings = floor(mean(steps)*length(steps) + 0.5)
+  let glitch_total = $glitch_total + (crossings - decided_crossings)/2
+  let low_wrong_total = $low_wrong_total + low_wrong
+  set glitch_total = "$&glitch_total"
+  set low_wrong_total = "$&low_wrong_total"
+end
+let glitches = $glitch_total
+let low_tap_wrong_decisions = $low_wrong_total
+print low_tap_wrong_decisions glitches
 .endc
 .end

@@ -61,8 +61,6 @@ Xstrobe_high_a strobe_high_b strobe_high_in vdd 0 sg13g2_inv_1
 Xstrobe_high_b strobe_high strobe_high_b vdd 0 sg13g2_inv_2
 
 * capture registers, read 5 us into each strobe as the sequencer reads its comparators
-* The comparator's output can show a wrong level for about 70 ns as evaluation starts, so
-* its first edge is not the decision.
 Vcapture_low capture_low_source 0 PULSE(0 {vdd} {start_low+clock/2+5u} 5n 5n {clock/2} {clock} {strobes})
 Vcapture_mid capture_mid_source 0 PULSE(0 {vdd} {start_mid+clock/2+5u} 5n 5n {clock/2} {clock} {strobes})
 Vcapture_high capture_high_source 0 PULSE(0 {vdd} {start_high+clock/2+5u} 5n 5n {clock/2} {clock} {strobes})

@@ -1,4 +1,4 @@
-* PMOS-input StrongARM comparator with sampled inputs and NAND output latch
+* PMOS-input StrongARM comparator with sampled inputs and a gated NAND output latch
 
 * low-leakage gates on thick-oxide devices, 100 times less off current than the thin ones
 .subckt comparator_inv y a vdd vss
@@ -25,6 +25,21 @@ XC_wire_y y vss cparasitic c=1f
 XC_wire_stack stack vss cparasitic c=0.5f
 .ends comparator_nor2
 
+.subckt comparator_inv_low y a vdd vss
+XM_up y a vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, pulls the threshold down
+XM_down y a vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; strong, threshold 0.42 to 0.47 V
+XC_wire_y y vss cparasitic c=1f
+.ends comparator_inv_low
+
+.subckt comparator_nand2_high y a b vdd vss
+XM_up_a y a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, pushes the threshold of a up
+XM_up_b y b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XM_up_a
+XM_down_a y a stack vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, threshold of a 0.58 to 0.81 V
+XM_down_b stack b vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM_down_a
+XC_wire_y y vss cparasitic c=1f
+XC_wire_stack stack vss cparasitic c=0.5f
+.ends comparator_nand2_high
+
 .subckt comparator inp inn clk out vdd vss
 
 * clock phases
@@ -39,12 +54,12 @@ XI_enable enable_b clk clk_late vdd vss comparator_nand2
 * input sampling
 XM_sample_p gp sample inp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, injects about 0.1 fC onto the hold cap
 XM_sample_n gn sample inn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matched to XM_sample_p
-XC_hold_p gp vss cap_cmim w=11.5u l=11.5u ; 200 fF, keeps the common-mode kick on the gates small
+XC_hold_p gp vss cap_cmim w=11.5u l=11.5u ; 200 fF, about the pair's gate capacitance in inversion
 XC_hold_n gn vss cap_cmim w=11.5u l=11.5u ; matched to XC_hold_p
 
 * tail and input pair
 XM_switch head enable_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; thick oxide, off when idle
-XM_tail tail vss head vdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; always on, limits evaluation to about 1 uA so the pair stays near weak inversion with little gate charge
+XM_tail tail vss head vdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; always on, limits evaluation to about 1 uA
 XM_inp xp gp tail vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 24 um2 for 0.64 mV pair sigma, well on vdd to keep depletion charge off the gates
 XM_inn xn gn tail vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; matched to XM_inp
 
@@ -54,21 +69,28 @@ XM_latch_n on op xn vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XM_cross_p op on vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um2, holds the common mode below the buffer threshold
 XM_cross_n on op vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XM_cross_p
 
-* pull-ups, only on the output already past the buffer threshold
-XM_pull_p op op_b vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; snaps the winner to vdd, long to keep the snap gentle, off when idle
-XM_pull_n on on_b vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matched to XM_pull_p
-
 * reset
-XM_reset_xp xp enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, 15 us to reset
-XM_reset_xn xn enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, 15 us to reset
-XM_reset_op op enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, 15 us to reset
-XM_reset_on on enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, 15 us to reset
+XM_reset_xp xp enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, resets within nanoseconds
+XM_reset_xn xn enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, resets within nanoseconds
+XM_reset_op op enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, resets within nanoseconds
+XM_reset_on on enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, resets within nanoseconds
+
+* decision gating
+* The output latch may only move once the StrongARM has split: set needs on above the high
+* threshold of the gating NAND and op below the low threshold of its detector, which the
+* common-mode rise of both nodes can never give at once.
+XI_low_p op_low op vdd vss comparator_inv_low
+XI_low_n on_low on vdd vss comparator_inv_low
+XI_gate_set set_b on op_low vdd vss comparator_nand2_high
+XI_gate_clear clear_b op on_low vdd vss comparator_nand2_high
 
 * output latch
-XI_buffer_p op_b op vdd vss comparator_inv
-XI_buffer_n on_b on vdd vss comparator_inv
-XI_set out on_b out_b vdd vss comparator_nand2
-XI_clear out_b op_b out vdd vss comparator_nand2
+* Each latch node carries 20 fF. With only its few fF of wiring the latch's charge stays below
+* ngspice's charge tolerance, and at reltol 1e-3 a long step flipped it with both inputs idle.
+XI_set out set_b out_b vdd vss comparator_nand2
+XI_clear out_b clear_b out vdd vss comparator_nand2
+XC_hold_out out vss cap_cmim w=3.65u l=3.65u ; 20 fF, 24 fC swing, above the 10 fC charge tolerance
+XC_hold_out_b out_b vss cap_cmim w=3.65u l=3.65u ; matched to XC_hold_out
 
 * wire loads
 XC_wire_inp inp vss cparasitic c=3f
@@ -86,8 +108,10 @@ XC_wire_xp xp vss cparasitic c=1f
 XC_wire_xn xn vss cparasitic c=1f
 XC_wire_op op vss cparasitic c=1f
 XC_wire_on on vss cparasitic c=1f
-XC_wire_op_b op_b vss cparasitic c=1f
-XC_wire_on_b on_b vss cparasitic c=1f
+XC_wire_op_low op_low vss cparasitic c=1f
+XC_wire_on_low on_low vss cparasitic c=1f
+XC_wire_set_b set_b vss cparasitic c=1f
+XC_wire_clear_b clear_b vss cparasitic c=1f
 XC_wire_out out vss cparasitic c=2f
 XC_wire_out_b out_b vss cparasitic c=1f
 .ends comparator

@@ -71,13 +71,19 @@ runs at the corner named.
   70 C. The budget is not a row. It stands as a note in the datasheet.
 - **A wrong-level output glitch.** In the thresholds bench the comparator's output rose to vdd for about 70 ns at
   the start of some evaluations with 13 mV of input against it, before falling to the right level. A bench that
-  took the first edge read thresholds 5 to 8% low. The bench now reads each comparator through a kit flip-flop
-  5 us into the strobe, as the sequencer does. The glitch itself is not removed yet.
+  took the first edge read thresholds 5 to 8% low. The output latch's nodes held 1 to 2 fC, below ngspice's
+  charge tolerance, so a long step could flip the latch unseen, and the latch was set from plain inverters that a
+  common-mode rise of both StrongARM nodes could trip. The latch is now set and cleared only when one node is above
+  about 0.6 V and the other below about 0.45 V (hv NAND and low-threshold hv inverter), with 20 fF on each latch
+  node, and the pull-ups, which could fight each other in a common-mode rise, are gone. The comparator bench counts
+  such glitches and finds none at any corner. The thresholds bench still reads each comparator through a kit
+  flip-flop 5 us into the strobe, as the sequencer does.
 - **Comparator evaluations stop ngspice.** In the thresholds bench, and once in the arbiter, ngspice stops with
   "Timestep too small" at the start of a comparator evaluation, naming various nodes (vref, mid_rst, the hold cap
-  node gp, the capture register's clock). Gear or trapezoidal integration, reltol 1e-3 or 1e-4 and itl4 = 100 all
-  stop at the same place. The cause in the comparator is not found yet, so no thresholds run has finished since
-  the capture registers went in.
+  node gp, the capture register's clock), always on a strobe edge right after a long step. Gear or trapezoidal
+  integration, reltol 1e-3 or 1e-4 and itl4 = 100 all stop at the same place. The cause is not found yet. The
+  suspects are the comparator's head and tail nodes, which idle at 0.2 to 0.3 V held only by leakage, and the
+  55 mOhm series resistor inside every cap_cmim. No thresholds run has finished since the capture registers went in.
 
 ## Logic supply and sequencer
 
