@@ -28,7 +28,49 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-RESULTS_TABLE
+Every row below comes from the `signoff run signoff/bukvos.toml` that CI makes on this commit, on the schematics
+with estimated wire loads (no block is drawn yet, and the model is not built). The figures were read from that run's logs
+under build/signoff/bukvos/spec (`scripts/results_table.py` prints the same table from its spec/values.csv). Rows
+marked pending stand in signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| slope error of V_S against 2·V_OC | ±1.5% | -0.452% | -0.446% | -0.521% | met (schematic; extracted core pending) |
+| deviation from the best-fit line | 0.5% FS | 0.003% | 0.001% | 0.031% | met (schematic), stretch 0.25% met |
+| hold droop over 1 ms, referred to input | 20 mV | | | 1.96 mV | met |
+| thresholds, 3 sigma over 30 samples | ±8% | no figure | | | pending: comparator stops ngspice in many samples |
+| thresholds, nominal (project rows) | ±8% | no figure | no figure | +6.8, -6.2, -3.8% | pending: comparator stops ngspice at tt and slow |
+| code and latency, one amplitude per bin | 0, 2 periods | no figure | | | pending: arbiter runs stop ngspice (see below) |
+| code and latency, 0.663 and 0.843 V | 0, 2 periods | no figure | no figure | no figure | pending, as above |
+| boosted gate at 1.30 V | 2.62 V | no figure | no figure | no figure | pending, as above |
+| device stress at 1.30 and 3.0 V | 3.3 V | no figure | no figure | no figure | pending, as above |
+| active current | 1000 nA | no figure | | | pending: synthesised sequencer does not simulate on transistors |
+| powered-down current | 50 nA | | | no figure | pending, as above |
+| buffer phase margin | 45° | 73.0° | 80.8° | 63.2° | met |
+| bias start-up | 500 us | 5.6 us | 8.7 us | 3.2 us | met |
+| buffer input gate current (project row) | 0.3 pA | | | 1e-7 pA | met (the hv model has no gate tunnelling) |
+| logic_power current with en low (project row) | 15 nA | 0.065 nA | 0.0076 nA | 0.72 nA | met |
+| code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | met |
+| model against transistors | 1% | | | | pending: model not built |
+| logic bench, flow slack and violations | 0 | | | | pending: not built |
+
+Every arbiter run in this CI stops with "Timestep too small" at a comparator evaluation, after the comparator's
+output latch was gated to remove a wrong-level glitch. Before that change the same arbiter bench returned the right
+code at tt for 0.435 V (code 0) and 0.870 V (code 2), each after 1.55 excitation periods, with the boosted gate at
+1.63 and 2.05 V, the largest terminal-pair voltage 1.63 and 2.16 V, and the lowest electrode at -32 and -35 mV
+(runs of `signoff sim signoff/bukvos.toml arbiter --corner tt` at each amplitude, made while designing with the
+comparator of commit 92395ba, schematic). CI takes about an hour on 8 cores, against an aim of 30 minutes.
+
+The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
+finding of the plan's review to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py` (`make plots`). The transfer plot is
+from this commit's CI run at tt. The decision plot is a whole decision at 0.435 V and tt (schematic, arbiter bench,
+code 0 after 1.55 periods) from a run made on commit 92395ba, before the comparator's output latch changed. With the
+changed latch every arbiter run in CI stops with "Timestep too small" (see doc/design_notes.md). The band on vs_out
+during tracking is comparator 3's kickback at each strobe.
+
+![one decision](doc/decision_tt.png)
+
+![transfer](doc/transfer_tt.png)
 
 ## Running it
 

@@ -54,7 +54,41 @@ The thresholds are the geometric means of the ideal points 0.435, 0.652, 0.870 a
 
 ## Characteristics
 
-DATASHEET_TABLE
+Every figure below is from a schematic simulation in ngspice with the kit's models, with estimated wire loads and
+no extraction. "CI" means the `signoff run signoff/bukvos.toml` of this commit, whose rows are listed in the README.
+A bench named alone means `signoff sim signoff/bukvos.toml BENCH --corner C`, run once at each corner while
+designing. The buffer, bias and ladder runs predate the comparator's output latch change, which leaves its inputs
+as they were. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V,
+70 C, passives bcs).
+
+| parameter | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|
+| slope of V_S against 2·V_OC, error from 1/4 | -0.45% | -0.45% | -0.52% | ±1.5% | transfer, 9 levels from 0.26 to 1.30 V |
+| largest deviation from the best-fit line | 0.003% FS | 0.001% FS | 0.031% FS | 0.5% FS | transfer |
+| offset of held V_S (buffer dead zone, see design notes) | -3.0 mV | -1.9 mV | -6.6 mV | | transfer |
+| hold droop over 1 ms, referred to 2·V_OC, pzp at -0.1 V | | | 1.96 mV | 20 mV | droop |
+| buffer phase margin, 3 comparators and 0.5 pF | 73.7° | 81.4° | 63.9° | 45° | ota |
+| buffer supply current | 85 nA | 61 nA | 137 nA | 250 nA budget | ota |
+| buffer error at 0.1 / 0.36 V | 0.07 / 0.02 mV | 0.14 / 0.10 mV | -0.05 / -0.15 mV | 1 mV | ota |
+| buffer settling to 0.1%, 0.1 to 0.36 V step | 35 us | 47 us | 33 us | 122 us (4 clocks) | ota |
+| bias current | 35.5 nA | 25.1 nA | 58.9 nA | 50 nA budget | bias |
+| bias start-up from supply ramp or enable | 5.6 us | 8.7 us | 3.2 us | 500 us | bias |
+| bias off current | 0.07 nA | 0.03 nA | 0.37 nA | 1 nA | bias |
+| comparator decision at 1 mV overdrive | 0.12 us | 0.18 us | 0.13 us | 2 us at slow | comparator |
+| comparator kickback on a tap one clock later | 0.032 mV | 0.034 mV | 0.015 mV | 0.5 mV | comparator |
+| comparator supply at 32 kHz clocking | 13.5 nA | 10.1 nA | 29.4 nA | | comparator |
+| comparator wrong-level output glitches | 0 | 0 | 0 | 0 | comparator |
+| ladder taps (12, 17, 24, 32 units) | 0.13315, 0.18861, 0.26626, 0.35499 V | | | 0.1333, 0.1889, 0.2667, 0.3556 V | ladder |
+| ladder current from vref | 97.8 nA | 73.6 nA | 143.9 nA | 100 nA budget | ladder |
+| logic_power current with en low | 0.065 nA | 0.0076 nA | 0.72 nA | 15 nA budget | logic_power |
+| vdd_logic ramp after en rises | 22 ns | 45 ns | 13 ns | | logic_power |
+
+Offset sigma of the comparator was 0.68 mV over 10 mismatch samples at tt (`signoff sim signoff/bukvos.toml
+comparator --corner tt --samples 10`, before the output latch change, with the same input pair), and of the buffer
+0.66 mV over 100 seeds at tt in a deck outside the project. Neither has a row of its own. The threshold rows, which
+hold both, have no figure yet (see Known limits). The buffer's input gate current prints as 1e-7 pA, because the
+kit's hv MOS model has no gate tunnelling. The whole-decision figures at each amplitude and corner are in the
+README's table.
 
 ## Blocks
 

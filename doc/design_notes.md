@@ -83,7 +83,10 @@ runs at the corner named.
   node gp, the capture register's clock), always on a strobe edge right after a long step. Gear or trapezoidal
   integration, reltol 1e-3 or 1e-4 and itl4 = 100 all stop at the same place. The cause is not found yet. The
   suspects are the comparator's head and tail nodes, which idle at 0.2 to 0.3 V held only by leakage, and the
-  55 mOhm series resistor inside every cap_cmim. No thresholds run has finished since the capture registers went in.
+  55 mOhm series resistor inside every cap_cmim. With the gated output latch, 8 of 22 thresholds samples finished
+  in CI, and every arbiter run in CI stopped the same way, some within 0.4 ms, where the comparator before that
+  change (commit 708a093) had finished whole decisions at 0.435 and 0.870 V at tt with the right code. The gated
+  latch removed the glitch but made the stops far more frequent. Not fixed.
 
 ## Logic supply and sequencer
 
