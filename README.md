@@ -82,7 +82,8 @@ repository's root:
 | `make decision` | builds the sequencer for d_cosim and runs one whole decision of the IP on transistors at the typical corner, printing the code, the latency and the held V_S on vs_out (`vs_out_v`) for each amplitude and start phase that the arbiter rows name |
 | `bash .ci/run` | installs the Python packages, builds everything from source, runs the unit tests, the RTL tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
+With this commit's comparator the decision run stops with "Timestep too small" before the code is latched, as the
+Results section says. `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the typical, slow and
 fast corners with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only
