@@ -30,7 +30,7 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 Every row below comes from the `signoff run signoff/bukvos.toml` that CI makes on this commit, on the schematics
 with estimated wire loads (no block is drawn yet, and the model is not built). The figures were read from that run's logs
-under build/signoff/bukvos/spec (`scripts/results_table.py` prints the same table from its spec/values.csv). Rows
+under build/signoff/bukvos/spec (`scripts/results_table.py` prints each row's worst value from its spec/values.csv). Rows
 marked pending stand in signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
 
 | row | limit | tt | slow | fast | status |

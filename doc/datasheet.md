@@ -10,8 +10,9 @@ comes from an extracted layout, and none comes from the model, which is not buil
 On a rising `start` the sequencer enables the bias, buffer and ladder and waits for the negative half-period of
 the harvester current. It then raises `rect_off`, so the rectifier stops flipping Cp, and grounds both electrodes:
 pzp through a 200 um switch with a fast gate, pzn through a 30 um switch with a slow one. Cp's discharge current
-therefore returns through a switch that is already fully on, and pzp stays within 50 mV of ground while pzn falls
-from the rectified level. Five clocks in, vs is reset, and at clock 6 the sampling switch closes on the grounded
+therefore returns through a switch that is already fully on, and pzp stayed within 35 mV of ground while pzn fell
+from the rectified level in the typical-corner arbiter runs at 0.435 and 0.870 V (schematic, before the comparator's
+latch change). Five clocks in, vs is reset, and at clock 6 the sampling switch closes on the grounded
 pzp, so the hold node vh is reset too.
 
 At the upward zero crossing the raw `ip_pos` releases pzp and vs together, while vh is still at 0 V, and pzp swings
