@@ -2,7 +2,7 @@
 .include ../spice/bukvos.sp
 .include sequencer_rtl.sp
 .include harvester.sp
-.param amplitude=0.870 crossing=1m start_offset=30.52u
+.param amplitude=0.870 crossing=0.3m start_offset=30.52u
 .param expected={(amplitude>0.533)+(amplitude>0.753)+(amplitude>1.065)}
 .param start_time={crossing+start_offset}
 
@@ -12,8 +12,10 @@ Vreference reference 0 0.6
 Rreference reference vref 10k
 
 * clock, reset, enable and start through 1 kOhm
-* smooth 32.768 kHz clock, edges of about 200 ns and no breakpoints
-Bclock clock_source 0 V={vdd}*0.5*(1+tanh(sin(2*3.14159265*32768*(time-10u))/0.02))
+* 32.768 kHz clock with 20 ns edges
+* A smooth clock source without breakpoints let ngspice take a long step into the middle of an
+* edge, after which it stopped with "Timestep too small". PULSE puts a breakpoint at every edge.
+Vclock clock_source 0 PULSE(0 {vdd} 10u 20n 20n {0.5/32768-20n} {1/32768})
 Rclock clock_source clk 1k
 Vreset reset_source 0 PWL(0 0 60u 0 60.01u {vdd})
 Rreset reset_source rst_n 1k
@@ -34,15 +36,39 @@ Xload_valid valid_b valid vdd 0 sg13g2_inv_1
 Xload_over over_b over vdd 0 sg13g2_inv_1
 Xload_rect rect_off_b rect_off vdd 0 sg13g2_inv_1
 
+* ngspice lowers trtol to 1 when XSPICE devices are present, which makes the truncation test as
+* tight as Newton's own tolerance on large nodes. The digital events have 100 ns resolution, so we
+* keep the analog default of 7, which gives the same code, latency and held V_S in two thirds of
+* the CPU time.
+.options xtrtol=7
+
 * measured in .control, so that each measure runs once
-.csparam stop_time={start_time+11m}
+.csparam limit_time={start_time+2/200+40u}
 .csparam start_time={start_time}
 .csparam expected={expected}
 .csparam half_supply={vdd/2}
+.csparam amplitude={amplitude}
 
 .control
 set num_threads=1
-tran 10u $&stop_time 0 10u
+
+* Runs at the top of the range and above hold gate_drive and device_stress, and keep reltol 1e-4 to
+* resolve the boosted gate's 30 ps overshoot at switch-off. Below, only the code and latency are
+* held, and ngspice's default 1e-3 gives the same code, latency and held V_S in half the CPU time.
+if amplitude lt 1.3
+  option reltol=1e-3
+end
+
+* run until one clock after valid, or two periods after the start
+stop when v(valid) > $&half_supply
+tran 10u $&limit_time 0 10u
+let end_time = time[length(time)-1]
+if end_time < limit_time
+  let read_end = end_time + 35u
+  delete all
+  stop when time > $&read_end
+  resume
+end
 shell rm -f stress.raw
 write stress.raw
 

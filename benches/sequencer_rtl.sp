@@ -3,11 +3,13 @@
 + rect_off rst_p gnd_n mid_rst sample bias_en strobe_lm strobe_h select_over
 + code0 code1 over_d valid_d load_code load_valid vdd_logic vss
 
-* clock input cell, as the flops' clock pins load clk in the synthesised view
-Xbuffer_clk clk_buffered clk vdd_logic vss sg13g2_buf_1
+* clock pin and wire load
+* The RTL view has no clock tree. A kit clock buffer here cost four times the CPU time of the idle
+* sequence and changes no figure of the arbiter; the synthesised view keeps its own clock cells.
+XCpin_clk clk vss cparasitic c=5f
 
 * inputs to digital
-Ainputs [clk_buffered rst_n start ip_pos cmp_low cmp_mid cmp_high]
+Ainputs [clk rst_n start ip_pos cmp_low cmp_mid cmp_high]
 + [d_clk d_rst_n d_start d_ip_pos d_cmp_low d_cmp_mid d_cmp_high] sequencer_adc
 .model sequencer_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n
 

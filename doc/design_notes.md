@@ -110,3 +110,31 @@ runs at the corner named.
   twice in batch mode, and the second pass could not substitute a parameter into a `.meas param` line. Decks now
   either run `.tran` from the netlist with no `run`, or run `tran` from `.control` with the stop time passed in by
   `.csparam`.
+
+## Whole-circuit runs
+
+These come from arbiter runs at tt with 0.87 V unless a note says otherwise (schematic, sequencer RTL under
+d_cosim), each started one clock after an upward crossing.
+
+- **A clock without breakpoints stopped the arbiter.** The bench clock was a tanh of a sine with 200 ns edges, chosen
+  so that ngspice would not restart its integration at every edge. In the idle sequence ngspice grew its step to
+  3.5 to 5 us between edges, and one step landed in the middle of an edge with clk at 0.57 V, the RTL view's kit
+  clock buffer in shoot-through and vdd_logic 70 mV down within the step. From there it stopped with "Timestep too
+  small" (0.346 ms; with xtrtol = 7, 6.6 ms, and 2.3 ms at 0.435 V). Without that clock buffer the same clock ran
+  to the end, but only because ngspice then stepped over the clock edges altogether, one point every 10 us, so the
+  sequencer saw a clock sampled at the solver's steps. This was a bench fault. The clock is now a PULSE source with
+  20 ns edges through 1 kOhm, which puts a breakpoint on each edge, and no arbiter run has stopped since.
+- **The RTL view's clock buffer cost four times the CPU time.** With the PULSE clock the idle sequence took 38 points
+  an edge with the kit buffer against 21 without, at twice the cost a point, and a whole decision took 21
+  CPU-minutes (right code). No figure of the arbiter depends on that buffer, as the RTL view's flops have no analog
+  clock pins, so benches/sequencer_rtl.sp now loads clk with 5 fF and no clock cell. The synthesised view keeps its
+  own clock cells for the power bench.
+- **XSPICE lowers trtol to 1.** ngspice does so whenever an XSPICE device is present, which makes the truncation test
+  about as tight as Newton's own tolerance on nodes with a large charge. With the PULSE clock both settings finish
+  with the same code, latency (1.553 periods) and held V_S (213.54 mV). The run took 15 minutes at trtol = 1 and 10
+  at xtrtol = 7, and the boosted gate's 30 ps overshoot at switch-off read 2.052 and 2.042 V. The arbiter deck sets
+  xtrtol = 7, the analog default that every other bench runs with.
+- **reltol 1e-3 steps over the gate's overshoot.** At reltol 1e-3 a decision took half the CPU time with the same
+  code, latency and V_S, but the overshoot at switch-off read 2.012 V against 2.042 V at 1e-4, and the same setting
+  with the kit clock buffer still in place stopped at 5.3 ms. The arbiter keeps the configuration's 1e-4 because
+  gate_drive holds that peak.
