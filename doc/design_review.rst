@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below
 was worked as a concrete case and fixed in the plan before any circuit was drawn. A second pass over the plan found
-cases C1 to C6, taken along with the first transistor-level cut. The last column names the run or test that covers
+cases C1 to C6, taken along with the first transistor-level cut. The first cut itself was then reviewed by reading its
+netlists and rerunning its benches, which gave R15 to R22. The last column names the run or test that covers
 each finding, or says that it is not built yet. Figures come from the schematic unless the entry says otherwise.
 
 .. list-table::
@@ -141,3 +142,54 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Minor
      - A rising start in SHOW clears valid and goes straight to ARM, which ends the vs_out hold early.
      - Icarus bench ``tests/rtl/sequencer_tb.sv``, start-in-SHOW case.
+   * - R15
+     - Arbiter, tt, 0.870 V, start one clock after an upward crossing. ngspice stops with "Timestep too small" at
+       0.346 ms on a clock edge, with every sequencer output idle.
+     - Serious
+     - The bench clock was a smooth source without breakpoints, and one long step landed in the middle of an edge. It
+       is now a PULSE source with 20 ns edges. The RTL view lost its kit clock buffer, which cost four times the CPU
+       time, and the arbiter runs at xtrtol = 7 (design notes, whole-circuit runs).
+     - Every ``arbiter`` row prints its figure in CI at every corner.
+   * - R16
+     - Fast corner, 70 C. vs is reset to 0 V, below the buffer's input floor near 50 mV, so V_S is low by 6.6 mV and
+       the low threshold errs by +6.8%.
+     - Serious
+     - Not made yet.
+     - ``thresholds`` rows over 30 samples and the nominal rows at every corner.
+   * - R17
+     - The comparator's output latch is set through skewed gates and carries 20 fF of cap_cmim on each node because a
+       long step at the default charge tolerance flipped it.
+     - Serious
+     - Not made yet. The latch is unchanged.
+     - ``comparator`` bench glitch count. The retained code read one clock after valid in every ``arbiter`` run.
+   * - R18
+     - CI took an hour. Each arbiter run simulated 11 ms after the start whatever the decision took.
+     - Minor
+     - Each arbiter run ends one clock after valid (or two periods after the start) and starts 0.7 ms earlier.
+       Runs below 1.30 V, which hold only the code and latency, run at reltol 1e-3.
+     - The time of a whole ``.ci/run``, given in the README.
+   * - R19
+     - The synthesised sequencer on the kit's transistor cells stops within 40 us, so the power rows have no figure.
+     - Serious
+     - Not made yet.
+     - ``power`` rows ``active_current`` at tt and ``powerdown_current`` at fast.
+   * - R20
+     - The ladder draws 144 nA at fast against 100 nA planned, and the comparator offset budget is not measured over
+       samples.
+     - Minor
+     - Not made yet.
+     - The datasheet's threshold and current budgets, each naming its run.
+   * - R21
+     - The sequencer closes the sampling switch at clock 6 of RESET and opens it at the peak, so the boost capacitor
+       holds for up to 4.8 ms, against 2.6 ms in the transfer and droop benches.
+     - Serious
+     - Not made yet. In an arbiter run at tt and 0.870 V (start one clock after an upward crossing, schematic) the
+       boost voltage fell from 1.161 V after the close to 1.144 V at the peak. Fast and slow are not run yet.
+     - A transfer run with the sequencer's timing printing the boost voltage at the peak is not built yet.
+       ``gate_drive`` covers the peak gate voltage only.
+   * - R22
+     - Thresholds, tt, 30 samples. Half of the runs stopped, and the mid threshold of six of the rest read the same
+       strobe whatever the mismatch draw.
+     - Serious
+     - Not made yet.
+     - ``thresholds`` rows over 30 samples.
