@@ -10,9 +10,8 @@ comes from an extracted layout, and none comes from the model, which is not buil
 On a rising `start` the sequencer enables the bias, buffer and ladder and waits for the negative half-period of
 the harvester current. It then raises `rect_off`, so the rectifier stops flipping Cp, and grounds both electrodes:
 pzp through a 200 um switch with a fast gate, pzn through a 30 um switch with a slow one. Cp's discharge current
-therefore returns through a switch that is already fully on, and pzp stayed within 35 mV of ground while pzn fell
-from the rectified level in the typical-corner arbiter runs at 0.435 and 0.870 V (schematic, before the comparator's
-latch change). Five clocks in, vs is reset, and at clock 6 the sampling switch closes on the grounded
+therefore returns through a switch that is already fully on, and pzp stayed within 38 mV of ground at tt, 29 mV at
+slow and 50 mV at fast while pzn fell from the rectified level (arbiter runs in the CI of this commit, schematic). Five clocks in, vs is reset, and at clock 6 the sampling switch closes on the grounded
 pzp, so the hold node vh is reset too.
 
 At the upward zero crossing the raw `ip_pos` releases pzp and vs together, while vh is still at 0 V, and pzp swings
@@ -129,4 +128,5 @@ divides it capacitively and compares it against a reference with a 3-level ADC, 
 What is not built or not met stands in signoff/pending, which CI prints. In short: the drawn and extracted sampler
 core, the real-number model, the logic bench and flow, the planted faults, an in-IP zero-current detector that works
 while the rectifier is open, and the power figures, because the synthesised sequencer does not yet simulate on
-transistors.
+transistors. The threshold rows have no figure, because the thresholds bench's capture flops stop ngspice in half
+of its runs (design notes).

@@ -78,15 +78,15 @@ runs at the corner named.
   node, and the pull-ups, which could fight each other in a common-mode rise, are gone. The comparator bench counts
   such glitches and finds none at any corner. The thresholds bench still reads each comparator through a kit
   flip-flop 5 us into the strobe, as the sequencer does.
-- **Comparator evaluations stop ngspice.** In the thresholds bench, and once in the arbiter, ngspice stops with
-  "Timestep too small" at the start of a comparator evaluation, naming various nodes (vref, mid_rst, the hold cap
-  node gp, the capture register's clock), always on a strobe edge right after a long step. Gear or trapezoidal
-  integration, reltol 1e-3 or 1e-4 and itl4 = 100 all stop at the same place. The cause is not found yet. The
-  suspects are the comparator's head and tail nodes, which idle at 0.2 to 0.3 V held only by leakage, and the
-  55 mOhm series resistor inside every cap_cmim. With the gated output latch, 8 of 22 thresholds samples finished
-  in CI, and every arbiter run in CI stopped the same way, some within 0.4 ms, where the comparator before that
-  change (commit 708a093) had finished whole decisions at 0.435 and 0.870 V at tt with the right code. The gated
-  latch removed the glitch but made the stops far more frequent. Not fixed.
+- **Comparator evaluations stop ngspice.** In the thresholds bench ngspice stops with "Timestep too small" right after
+  a strobe in about half of the runs (tt nominal at 4.606 ms, 0.45 us after a strobe, trouble node capture_mid).
+  The comparator is not the cause. A trace of the device evaluations showed that a kit flip-flop capturing a slowly
+  resolving output latch switches within a 1.3 to 7 ns step, and in the first Newton iteration the nodes of its
+  master latch go to tens of volts and then to non-finite values, from which each smaller step restarts. PSP has no
+  voltage limiting. The operating point also leaves each output latch balanced at mid-rail, so the first decision
+  resolves slowly. A bench that clears the output latches with .ic and lets the flop's input move only at a source
+  edge with a breakpoint ran 430 search trials at tt over 30 mismatch samples, and the nominal runs at slow and fast,
+  without a stop. It is not in this commit's thresholds bench yet, so the threshold rows stay pending. Bench fault.
 
 ## Logic supply and sequencer
 
