@@ -48,14 +48,17 @@ Xload_rect rect_off_b rect_off vdd 0 sg13g2_inv_1
 .csparam expected={expected}
 .csparam half_supply={vdd/2}
 .csparam amplitude={amplitude}
+.csparam start_offset={start_offset}
 
 .control
 set num_threads=1
 
-* Runs at the top of the range and above hold gate_drive and device_stress, and keep reltol 1e-4 to
-* resolve the boosted gate's 30 ps overshoot at switch-off. Below, only the code and latency are
-* held, and ngspice's default 1e-3 gives the same code, latency and held V_S in half the CPU time.
-if amplitude lt 1.3
+* Only gate_drive needs reltol 1e-4: it holds the boosted gate's 30 ps overshoot at switch-off, which
+* reads 15 to 30 mV low at 1e-3. It is held at 1.30 V from the standard start. Every other run
+* holds the code, latency, held V_S, electrode voltage or device stress, which are the same at
+* ngspice's default 1e-3 in half the CPU time. ngspice reads reltol only when tran starts, so one
+* run cannot change it half way.
+if (amplitude lt 1.29) or (amplitude gt 1.31) or (start_offset gt 100u)
   option reltol=1e-3
 end
 

@@ -1,99 +1,249 @@
-* thresholds: comparator trip points referred to 2*V_OC on a ramp of pzp
+* thresholds: comparator trip points referred to 2*V_OC, searched on held levels
 .include ../spice/sampler.sp
 .include ../spice/ota.sp
 .include ../spice/bias.sp
 .include ../spice/ladder.sp
 .include ../spice/comparator.sp
-.param crossing=100u capacitance=22n clock=30.52u window=0.09 step=0.003
-.param fast_slope={1.30/2.5m}
+.param capacitance=22n frequency=200 clock=30.52u edge=2n
+.param release=100u peak={release+0.5/frequency} decide={peak+4*clock}
+.param evaluate={decide+clock/4} capture={decide+clock/2-1u}
+
+* trial timing for the search
+.csparam release={release}
+.csparam frequency={frequency}
+.csparam clock={clock}
+.csparam decide={decide}
+.csparam evaluate={evaluate}
+.csparam stop={capture+0.5u}
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vreference reference 0 0.6
 Rreference reference vref 10k
 
-* pzp ramp from the release: a constant current into Cp, slowed to one 0.3% step a clock
-* within 9% of each threshold
-.param window_time={2*window*clock/step}
-.param start_low={crossing+0.533*(1-window)/fast_slope}
-.param start_mid={start_low+window_time+(0.753*(1-window)-0.533*(1+window))/fast_slope}
-.param start_high={start_mid+window_time+(1.065*(1-window)-0.753*(1+window))/fast_slope}
-.param current_fast={capacitance*fast_slope}
-.param current_low={capacitance*step*0.533/clock}
-.param current_mid={capacitance*step*0.753/clock}
-.param current_high={capacitance*step*1.065/clock}
-Iramp 0 pzp PWL(0 0 {crossing} 0 {crossing+10n} {current_fast}
-+ {start_low} {current_fast} {start_low+10n} {current_low} {start_low+window_time} {current_low}
-+ {start_low+window_time+10n} {current_fast} {start_mid} {current_fast} {start_mid+10n} {current_mid}
-+ {start_mid+window_time} {current_mid} {start_mid+window_time+10n} {current_fast}
-+ {start_high} {current_fast} {start_high+10n} {current_high} {start_high+window_time} {current_high}
-+ {start_high+window_time+10n} 0)
-Cpiezo pzp 0 {capacitance}
+* harvester
+* Cp is driven by its open-circuit voltage rather than by I_p, so the swing from the release
+* to the peak is exactly the amplitude that the search sets, whatever the time step.
+Vharvest open_circuit 0 SIN(0.2665 0.2665 {frequency} {release} 0 -90)
+Cpiezo open_circuit pzp {capacitance}
 
-* phases through kit inverters; vs is released with pzp, at vh = 0
-Vsample sample_source 0 PWL(0 0 20u 0 20.01u {vdd})
+* sampler phases
+Vsample sample_source 0 PWL(0 0 20u 0 {20u+edge} {vdd} {peak} {vdd} {peak+edge} 0)
 Rsample sample_source sample_in 1k
 Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
 Xsample_b sample sample_b vdd 0 sg13g2_inv_1
-Vreset reset_source 0 PWL(0 {vdd} {crossing} {vdd} {crossing+10n} 0)
+Vreset reset_source 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
 Rreset reset_source reset_in 1k
 Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
 Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
 
-* comparator strobes, one a clock within each comparator's own window
-* Three strobes at the start leave the latch's mid-rail state from the operating point. A
-* trip outside its window reads as an error beyond 9%, so it still fails the row.
-.param strobes={ceil(2*window/step)}
-Vstart_low start_low 0 PULSE(0 {vdd} 20u 5n 5n {clock/2} {clock} 3)
-Vwindow_low strobe_low_source start_low PULSE(0 {vdd} {start_low+clock/2} 5n 5n {clock/2} {clock} {strobes})
-Vstart_mid start_mid 0 PULSE(0 {vdd} 20u 5n 5n {clock/2} {clock} 3)
-Vwindow_mid strobe_mid_source start_mid PULSE(0 {vdd} {start_mid+clock/2} 5n 5n {clock/2} {clock} {strobes})
-Vstart_high start_high 0 PULSE(0 {vdd} 20u 5n 5n {clock/2} {clock} 3)
-Vwindow_high strobe_high_source start_high PULSE(0 {vdd} {start_high+clock/2} 5n 5n {clock/2} {clock} {strobes})
-Rstrobe_low strobe_low_source strobe_low_in 1k
-Xstrobe_low_a strobe_low_b strobe_low_in vdd 0 sg13g2_inv_1
-Xstrobe_low_b strobe_low strobe_low_b vdd 0 sg13g2_inv_2
-Rstrobe_mid strobe_mid_source strobe_mid_in 1k
-Xstrobe_mid_a strobe_mid_b strobe_mid_in vdd 0 sg13g2_inv_1
-Xstrobe_mid_b strobe_mid strobe_mid_b vdd 0 sg13g2_inv_2
-Rstrobe_high strobe_high_source strobe_high_in 1k
-Xstrobe_high_a strobe_high_b strobe_high_in vdd 0 sg13g2_inv_1
-Xstrobe_high_b strobe_high strobe_high_b vdd 0 sg13g2_inv_2
+* one decision 4 clocks after the peak
+* The flat corners a clock before and a quarter clock into the strobe only place time points
+* where the search reads the settled input and the StrongARM.
+Vstrobe strobe_source 0 PWL(0 0 {decide-clock} 0 {decide} 0 {decide+edge} {vdd} {evaluate} {vdd}
++ {decide+clock/2} {vdd} {decide+clock/2+edge} 0)
+Rstrobe_lm strobe_source strobe_lm_in 1k
+Xstrobe_lm_a strobe_lm_b strobe_lm_in vdd 0 sg13g2_inv_1
+Xstrobe_lm_b strobe_lm strobe_lm_b vdd 0 sg13g2_inv_2
+Rstrobe_h strobe_source strobe_h_in 1k
+Xstrobe_h_a strobe_h_b strobe_h_in vdd 0 sg13g2_inv_1
+Xstrobe_h_b strobe_h strobe_h_b vdd 0 sg13g2_inv_2
 
-* capture registers, read 5 us into each strobe as the sequencer reads its comparators
-Vcapture_low capture_low_source 0 PULSE(0 {vdd} {start_low+clock/2+5u} 5n 5n {clock/2} {clock} {strobes})
-Vcapture_mid capture_mid_source 0 PULSE(0 {vdd} {start_mid+clock/2+5u} 5n 5n {clock/2} {clock} {strobes})
-Vcapture_high capture_high_source 0 PULSE(0 {vdd} {start_high+clock/2+5u} 5n 5n {clock/2} {clock} {strobes})
-Rcapture_low capture_low_source capture_low 1k
-Rcapture_mid capture_mid_source capture_mid 1k
-Rcapture_high capture_high_source capture_high 1k
-Xregister_low decided_low capture_low out_low vdd vdd 0 sg13g2_dfrbpq_1
-Xregister_mid decided_mid capture_mid out_mid vdd vdd 0 sg13g2_dfrbpq_1
-Xregister_high decided_high capture_high out_high vdd vdd 0 sg13g2_dfrbpq_1
+* capture register
+* It is clocked 1 us before the strobe ends and the run stops before the strobe falls. The
+* output latch holds through that edge, so the sequencer's flops read the same level.
+Vcapture capture_source 0 PWL(0 0 {capture} 0 {capture+edge} {vdd})
+Rcapture capture_source capture_in 1k
+Xcapture_a capture_b capture_in vdd 0 sg13g2_inv_1
+Xcapture_b capture capture_b vdd 0 sg13g2_inv_2
+Xregister decided capture read vdd vdd 0 sg13g2_dfrbpq_1
 
-* sampler, buffer, ladder and comparators as in the arbiter
+* decision under search, passed to the register 5 us into the strobe
+* A kit cell that follows an output latch switches inside a time step set by the slow latch.
+* Newton's steps then diverge in the cell (PSP has no voltage limiting), and ngspice, which
+* restarts each shorter step from the diverged voltages, stops with "Timestep too small". The
+* pass source's breakpoints make ngspice step finely through the one edge where the register
+* input moves.
+Vpass pass 0 PWL(0 0 {decide+5u} 0 {decide+5u+edge} 1)
+Vselect_low select_low 0 0
+Vselect_mid select_mid 0 0
+Vselect_high select_high 0 0
+Bpass read_source 0 V=v(pass)*(v(out_low)*v(select_low)+v(out_mid)*v(select_mid)+v(out_high)*v(select_high))
+Rpass read_source read 1k
+
+* sampler, buffer, ladder and comparators as in the IP
 Xsampler pzp vh vs sample mid_rst vbuf vdd 0 sampler
 Xbias vdd nbias pbias vdd 0 bias
 Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
 Xladder vref tap_low tap_mid tap_high vdd 0 vdd 0 ladder
-Xcompare_low vbuf tap_low strobe_low out_low vdd 0 comparator
-Xcompare_mid vbuf tap_mid strobe_mid out_mid vdd 0 comparator
-Xcompare_high vbuf tap_high strobe_high out_high vdd 0 comparator
+Xcompare_low vbuf tap_low strobe_lm out_low vdd 0 comparator
+Xcompare_mid vbuf tap_mid strobe_lm out_mid vdd 0 comparator
+Xcompare_high vbuf tap_high strobe_h out_high vdd 0 comparator
 XCload vbuf 0 cap_cmim w=18.2u l=18.2u
 
-.tran 1u {start_high+window_time} 0 10u
-* reltol 1e-3 halves the steps of the configured 1e-4, and moves the trip points by far less
-* than one 0.3% strobe step
-.options reltol=1e-3
-.meas tran input_low find v(pzp) when v(decided_low)='vdd/2' rise=1 from={crossing}
-.meas tran input_mid find v(pzp) when v(decided_mid)='vdd/2' rise=1 from={crossing}
-.meas tran input_high find v(pzp) when v(decided_high)='vdd/2' rise=1 from={crossing}
-.meas tran low_error_pct param='100*(input_low/0.533-1)'
-.meas tran mid_error_pct param='100*(input_mid/0.753-1)'
-.meas tran high_error_pct param='100*(input_high/1.065-1)'
+* top-level wire loads
+XCwire_vs_out vbuf 0 cparasitic c=20f
+XCwire_tap_low tap_low 0 cparasitic c=5f
+XCwire_tap_mid tap_mid 0 cparasitic c=5f
+XCwire_tap_high tap_high 0 cparasitic c=5f
+XCwire_cmp_low out_low 0 cparasitic c=3f
+XCwire_cmp_mid out_mid 0 cparasitic c=3f
+XCwire_cmp_high out_high 0 cparasitic c=3f
+XCwire_sample sample 0 cparasitic c=5f
+XCwire_mid_rst mid_rst 0 cparasitic c=5f
+XCwire_strobe_lm strobe_lm 0 cparasitic c=5f
+XCwire_strobe_h strobe_h 0 cparasitic c=4f
+XCwire_nbias nbias 0 cparasitic c=4f
+XCwire_pbias pbias 0 cparasitic c=4f
+
+* operating point
+* Plain Newton from all-zero voltages diverges here (PSP has no voltage limiting) and meets a
+* singular matrix at the buffer's zero node before gmin stepping takes over, so it is skipped.
+.options noopiter
+
+* output latches cleared at the operating point
+* Left alone, the operating point balances each output latch at mid-rail, and the decision
+* then starts from a metastable state. In the IP the latch always holds an earlier decision.
+.ic v(out_low)=0 v(xcompare_low.out_b)={vdd} v(out_mid)=0 v(xcompare_mid.out_b)={vdd}
++ v(out_high)=0 v(xcompare_high.out_b)={vdd}
 
 .control
 set num_threads=1
-save v(pzp) v(decided_low) v(decided_mid) v(decided_high) v(vs) v(vbuf)
+save v(vdd) v(vbuf) v(tap_low) v(tap_mid) v(tap_high) v(out_low) v(out_mid) v(out_high)
++ v(decided) v(xcompare_low.op) v(xcompare_low.on)
++ v(xcompare_mid.op) v(xcompare_mid.on) v(xcompare_high.op) v(xcompare_high.on)
+
+* first guess of V_S at the buffer against 2*V_OC, corrected by every trial
+let gain = 0.249
+let offset = -0.0036
+
+* search
+* Each search first tries the level at which V_S meets the tap, then steps outwards,
+* doubling the step, until the decision changes. It then halves the bracket until the bracket
+* is at most 0.1% of the ideal trip wide. Both ends of the bracket are decisions.
+compose ideal values 0.533 0.753 1.065
+compose taps values 0.1332 0.1887 0.2664
+compose errors values 0 0 0
+compose widths values 0 0 0
+compose complete values 0 0 0
+let faults = 0
+let trials = 0
+let drift = 0
+let index = 0
+foreach name low mid high
+  alter vselect_low dc = 0
+  alter vselect_mid dc = 0
+  alter vselect_high dc = 0
+  alter vselect_$name dc = 1
+  let resolution = 0.001*ideal[index]
+  let spread = 2*resolution
+  let bottom = -1
+  let top = -1
+  let level = (taps[index] - offset)/gain
+  let count = 0
+  let searching = 1
+  while searching gt 0
+    set held = 0
+    set moved = 1
+    set tap = 0
+    set captured = 0
+    set fault = 1
+    let amplitude = level/2
+    alter @vharvest[sin] = [ $&amplitude $&amplitude $&frequency $&release 0 -90 ]
+    tran 1n $&stop 0 100u
+    set trial = $curplot
+
+    * held input, StrongARM, latch and register
+    let half = v(vdd)[0]/2
+    let last = length(time) - 1
+    let settled = floor(mean(time lt decide - clock/2)*length(time) + 0.5) - 1
+    let strobed = floor(mean(time lt decide + 1e-10)*length(time) + 0.5) - 1
+    let evaluated = floor(mean(time lt evaluate + clock/8)*length(time) + 0.5) - 1
+    let held = v(vbuf)[strobed]
+    let moved = abs(held - v(vbuf)[settled])
+    let tap = v(tap_$name)[strobed]
+    let split = v(xcompare_{$name}.on)[evaluated] gt v(xcompare_{$name}.op)[evaluated]
+    let latched = v(out_$name)[last] gt half
+    let captured = v(decided)[last] gt half
+    let reached = time[last] gt stop - 1e-7
+    let fault = (captured ne latched) + (captured ne split) + (reached eq 0)
+    echo "trial $name 2*V_OC $&level V_S $&held tap $&tap StrongARM $&split latch $&latched register $&captured"
+    set held = "$&held"
+    set moved = "$&moved"
+    set tap = "$&tap"
+    set captured = "$&captured"
+    set fault = "$&fault"
+    setplot const
+    destroy $trial
+
+    let faults = faults + ($fault gt 0)
+    let trials = trials + 1
+    let count = count + 1
+    if $moved gt drift
+      let drift = $moved
+    end
+    let offset = $held - gain*level
+    let taps[index] = $tap
+    let center = (taps[index] - offset)/gain
+    if $captured gt 0
+      let top = level
+    else
+      let bottom = level
+    end
+
+    * next level
+    if (bottom gt 0) and (top gt 0)
+      if top - bottom le 1.001*resolution
+        let searching = 0
+        let complete[index] = 1
+      else
+        let level = (bottom + top)/2
+      end
+    else
+      if top gt 0
+        let level = top - spread
+        if center lt level
+          let level = center
+        else
+          let spread = 2*spread
+        end
+      else
+        let level = bottom + spread
+        if center gt level
+          let level = center
+        else
+          let spread = 2*spread
+        end
+      end
+    end
+    if count ge 16
+      let searching = 0
+    end
+  end
+  let errors[index] = 100*((bottom + top)/2/ideal[index] - 1)
+  let widths[index] = 100*(top - bottom)/ideal[index]
+  let index = index + 1
+end
+
+* A figure is printed only from a complete search in which every register agreed with its
+* latch and StrongARM.
+let capture_faults = faults
+let settle_uv = 1e6*drift
+let resolution_pct = vecmax(widths)
+print trials capture_faults settle_uv resolution_pct
+if faults eq 0
+  if complete[0] gt 0
+    let low_error_pct = errors[0]
+    print low_error_pct
+  end
+  if complete[1] gt 0
+    let mid_error_pct = errors[1]
+    print mid_error_pct
+  end
+  if complete[2] gt 0
+    let high_error_pct = errors[2]
+    print high_error_pct
+  end
+end
 .endc
 .end

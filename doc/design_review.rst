@@ -148,8 +148,11 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Serious
      - The bench clock was a smooth source without breakpoints, and one long step landed in the middle of an edge. It
        is now a PULSE source with 20 ns edges. The RTL view lost its kit clock buffer, which cost four times the CPU
-       time, and the arbiter runs at xtrtol = 7 (design notes, whole-circuit runs).
-     - Every ``arbiter`` row prints its figure in CI at every corner.
+       time, and the arbiter runs at xtrtol = 7 (design notes, whole-circuit runs). The thresholds runs stopped in
+       the bench's kit capture flop (Newton divergence in its master latch within a long step); the bench now clears
+       the output latches at the operating point and lets the flop's input move only at a source edge.
+     - Every ``arbiter`` and ``thresholds`` row prints its figure in CI at every corner. The ``power`` bench still
+       stops (R19).
    * - R16
      - Fast corner, 70 C. vs is reset to 0 V, below the buffer's input floor near 50 mV, so V_S is low by 6.6 mV and
        the low threshold errs by +6.8%.
@@ -191,5 +194,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Thresholds, tt, 30 samples. Half of the runs stopped, and the mid threshold of six of the rest read the same
        strobe whatever the mismatch draw.
      - Serious
-     - Not made yet.
-     - ``thresholds`` rows over 30 samples.
+     - ``thresholds`` searches each trip point on held levels: one sampled V_S a trial, one strobe four clocks after
+       the peak, the decision read from the StrongARM, the output latch and a kit flop, which must agree, and the
+       bracket halved to 0.1%. Over 30 samples at tt the sigma is 0.78, 0.55 and 0.46% (low, mid, high), against
+       0.77, 0.55 and 0.39% from the V_S and comparator offsets measured on their own (design notes, benches).
+     - ``thresholds`` rows over 30 samples at tt and the nominal rows at every corner.

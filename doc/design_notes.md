@@ -86,7 +86,7 @@ runs at the corner named.
   voltage limiting. The operating point also leaves each output latch balanced at mid-rail, so the first decision
   resolves slowly. A bench that clears the output latches with .ic and lets the flop's input move only at a source
   edge with a breakpoint ran 430 search trials at tt over 30 mismatch samples, and the nominal runs at slow and fast,
-  without a stop. It is not in this commit's thresholds bench yet, so the threshold rows stay pending. Bench fault.
+  without a stop. Bench fault; benches/thresholds.sp now does both (see Benches).
 
 ## Logic supply and sequencer
 
@@ -110,6 +110,21 @@ runs at the corner named.
   twice in batch mode, and the second pass could not substitute a parameter into a `.meas param` line. Decks now
   either run `.tran` from the netlist with no `run`, or run `tran` from `.control` with the stop time passed in by
   `.csparam`.
+
+- **Thresholds read off a ramp were strobes, not decisions.** The first thresholds bench ramped pzp and strobed the
+  comparators every clock. The strobe that first read high set the figure, so six of fifteen finished samples gave
+  the mid threshold to four digits alike (-6.11 or -6.16%) whatever the mismatch draw, and half the samples stopped
+  in the kit capture flop (above). benches/thresholds.sp now searches each trip point on held levels: one sampled
+  V_S a trial, held for four clocks after the peak, one strobe, the decision read from the StrongARM's split, the
+  output latch and a kit flop, which must agree. The first level is where V_S meets the tap, the step then doubles
+  outwards until the decision changes, and the bracket is halved to 0.1% of the trip point; each trial corrects the
+  gain and offset guess from the V_S it held. Cp is driven by its open-circuit voltage, so the swing from release to
+  peak is the level under test whatever the step. At tt (signoff sim, 31 runs, schematic) this takes 10 to 17 trials
+  for the three trip points and about 2 CPU-minutes a run, against 5 to 15 minutes a ramp run, and no run stops. Nominal
+  errors at tt are +2.64, +2.21 and +1.57% (low, mid, high); over 30 samples the sigma is 0.78, 0.55 and 0.46%. The
+  held V_S over the same samples has an offset sigma of 0.77 mV and the comparator bench gives 0.68 mV, together
+  1.03 mV at V_S or 4.1 mV at 2·V_OC: 0.77, 0.55 and 0.39% of the three thresholds. Every error is positive because
+  V_S at the trip sits 3.7 to 4.3 mV below 2·V_OC/4 (the buffer's dead zone of R16, the slope and the tap drop).
 
 ## Whole-circuit runs
 
@@ -136,5 +151,10 @@ d_cosim), each started one clock after an upward crossing.
   xtrtol = 7, the analog default that every other bench runs with.
 - **reltol 1e-3 steps over the gate's overshoot.** At reltol 1e-3 a decision took half the CPU time with the same
   code, latency and V_S, but the overshoot at switch-off read 2.012 V against 2.042 V at 1e-4, and the same setting
-  with the kit clock buffer still in place stopped at 5.3 ms. The arbiter keeps the configuration's 1e-4 because
-  gate_drive holds that peak.
+  with the kit clock buffer still in place stopped at 5.3 ms. Only the runs that hold gate_drive (1.30 V from the
+  standard start) keep the configuration's 1e-4. Tightening reltol only around the switch-off does not work: a run
+  at 1e-3 that stopped 60 us before the switch-off and resumed after `option reltol` set to 1e-4, 1e-5 or 1e-6 took
+  the same 18169 points and read the same 2.4495 V (2.4638 V at 1e-4 throughout), as ngspice reads reltol only when
+  tran starts. At 1e-3 the runs after a flip and at 3.0 V read the same stress (3.144 against 3.147 V, 3.239 against
+  3.238 V) and electrode voltage (-38 against -37 mV) as at 1e-4. One run alone at tt takes 270 s after a flip and
+  190 s at 3.0 V at 1e-3, and 480 s for the standard 1.30 V run at 1e-4.
