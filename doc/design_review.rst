@@ -169,8 +169,11 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - CI took an hour. Each arbiter run simulated 11 ms after the start whatever the decision took.
      - Minor
      - Each arbiter run ends one clock after valid (or two periods after the start) and starts 0.7 ms earlier.
-       Runs below 1.30 V, which hold only the code and latency, run at reltol 1e-3.
-     - The time of a whole ``.ci/run``, given in the README.
+       Only the three runs that hold gate_drive keep reltol 1e-4; the rest run at 1e-3, which gives the same code,
+       latency, stress and electrode voltage. The thresholds bench searches held levels with one strobe a trial,
+       about 2 minutes a run.
+     - The time of a whole ``.ci/run``: 26 minutes on 8 cores (179 CPU-minutes) for commit a33de4a on a clean
+       clone, given in the README.
    * - R19
      - The synthesised sequencer on the kit's transistor cells stops within 40 us, so the power rows have no figure.
      - Serious

@@ -28,9 +28,9 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-Every row below comes from a `.ci/run` of commit 43542fb on a clean clone, whose `signoff run signoff/bukvos.toml`
+Every row below comes from a `.ci/run` of commit a33de4a on a clean clone, whose `signoff run signoff/bukvos.toml`
 ran on the schematics with estimated wire loads (no block is drawn yet, and the model is not built). Later commits
-change only documents and the reasons in signoff/pending. The figures were read from that run's logs under
+change only documents. The figures were read from that run's logs under
 build/signoff/bukvos/spec, and each cell is the worst over the row's runs at that corner. Rows marked pending stand in
 signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
 
@@ -39,15 +39,15 @@ signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
 | slope error of V_S against 2·V_OC | ±1.5% | -0.452% | -0.446% | -0.521% | met (schematic; extracted core pending) |
 | deviation from the best-fit line | 0.5% FS | 0.003% | 0.001% | 0.031% | met (schematic), stretch 0.25% met |
 | hold droop over 1 ms, referred to input | 20 mV | | | 1.96 mV | met |
-| thresholds, 3 sigma over 30 samples | ±8% | no figure | | | pending: the bench's capture flops stop ngspice in many samples |
-| thresholds, nominal (project rows) | ±8% | no figure (stops) | no figure (stops) | +6.79, -6.16, -3.76% | pending, as above |
+| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | 0.34 to 5.03, 0.71 to 4.01, 0.27 to 3.02% | | | met |
+| thresholds (low, mid, high), nominal (project rows) | ±8% | +2.64, +2.21, +1.57% | +1.75, +1.65, +1.10% | +5.53, +4.27, +2.94% | met |
 | code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | met |
 | latency, one amplitude per bin | 2 periods | 1.553 at each | | | met |
 | code, 0.663 and 0.843 V | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | latency, 0.663 and 0.843 V | 2 periods | 1.553 | 1.553 | 1.553 | met |
 | boosted gate at 1.30 V | 2.62 V | 2.464 V | 2.354 V | 2.473 V | met |
-| device stress at 1.30 and 3.0 V | 3.3 V | 3.147, 3.238 V | 3.155, 3.229 V | 3.131, 3.250 V | met |
-| start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.147 V, -37 mV | 3.153 V, -28 mV | 3.131 V, -49 mV | met |
+| device stress at 1.30 and 3.0 V | 3.3 V | 3.147, 3.239 V | 3.155, 3.229 V | 3.131, 3.250 V | met |
+| start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.144 V, -38 mV | 3.151 V, -28 mV | 3.127 V, -50 mV | met |
 | start 10 clocks before a crossing, 0.435 V: code (project row) | 0 | | 0 | | met |
 | active current | 1000 nA | no figure | | | pending: synthesised sequencer does not simulate on transistors |
 | powered-down current | 50 nA | | | no figure | pending, as above |
@@ -59,15 +59,20 @@ signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
 | model against transistors | 1% | | | | pending: model not built |
 | logic bench, flow slack and violations | 0 | | | | pending: not built |
 
-Every arbiter run finishes. The bench clock is now a PULSE source with real 20 ns edges, so ngspice meets each
-edge at a breakpoint, where the smooth clock of the first cut let a long step land inside an edge and stop the run
-(doc/design_notes.md, whole-circuit runs). A run ends one clock after valid rises. That CI took 79 minutes on 8 cores (372 CPU-minutes) against an aim of 30, with other simulations at low priority on the same machine. The 33 thresholds runs and the 19 arbiter runs of 5 to 15 CPU-minutes each take most of it, so CI time stays open.
+Every arbiter and thresholds run finishes. The arbiter bench clock is a PULSE source with real 20 ns edges, so
+ngspice meets each edge at a breakpoint, where the smooth clock of the first cut let a long step land inside an edge
+and stop the run (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid rises, and
+only the three runs that hold the boosted gate keep reltol 1e-4. The thresholds bench finds each trip point by a
+search on held levels, with one strobe a trial (design notes, benches). That CI took 26 minutes on 8 cores (179
+CPU-minutes), with nothing else running on the machine: 19 arbiter runs of 3.2 to 12.5 minutes each (the longest is
+the slow 1.30 V run at reltol 1e-4) and 33 thresholds runs of 1 to 2 minutes. The power bench still stops, so the
+two power rows are pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
-(`make plots`). The transfer plot is from the CI run of commit 734727c at tt. The decision plot is a whole decision at
-0.435 V and tt (schematic, arbiter bench, code 0 after 1.55 periods) from a run made on commit 92395ba, with the
-smooth clock of that time. The band on vs_out during tracking is comparator 3's kickback at each strobe.
+(`make plots`), both from the CI run of commit a33de4a at tt (schematic). The decision plot is the arbiter run at
+0.870 V: code 2 after 1.553 periods, with the run ending one clock after valid. The band on vs_out during tracking is
+comparator 3's kickback at each strobe.
 
 ![one decision](doc/decision_tt.png)
 
@@ -83,7 +88,7 @@ repository's root:
 | `make decision` | builds the sequencer for d_cosim and runs one whole decision of the IP on transistors at the typical corner, printing the code, the latency and the held V_S on vs_out (`vs_out_v`) for each amplitude and start phase that the arbiter rows name |
 | `bash .ci/run` | installs the Debian and Python packages it needs, builds everything from source, runs the unit tests, the RTL tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-A decision at tt takes 5 to 10 CPU-minutes. `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
+A decision at tt takes about 5 minutes (9 at 1.30 V, which runs at reltol 1e-4). `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the typical, slow and
 fast corners with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only

@@ -85,8 +85,20 @@ as they were. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), 
 
 Offset sigma of the comparator was 0.68 mV over 10 mismatch samples at tt (`signoff sim signoff/bukvos.toml
 comparator --corner tt --samples 10`, before the output latch change, with the same input pair), and of the buffer
-0.66 mV over 100 seeds at tt in a deck outside the project. Neither has a row of its own. The threshold rows, which
-hold both, have no figure yet (see Known limits). The buffer's input gate current prints as 1e-7 pA, because the
+0.66 mV over 100 seeds at tt in a deck outside the project. Neither has a row of its own.
+
+Thresholds, referred to 2·V_OC (thresholds bench in CI, schematic, search on held levels to 0.1%):
+
+| threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | limit |
+|---|---|---|---|---|---|---|
+| low | 0.533 V | +2.64% | +1.75% | +5.53% | 0.34 to 5.03% | ±8% |
+| mid | 0.753 V | +2.21% | +1.65% | +4.27% | 0.71 to 4.01% | ±8% |
+| high | 1.065 V | +1.57% | +1.10% | +2.94% | 0.27 to 3.02% | ±8% |
+
+Every nominal error is positive: V_S at the trip sits 3.7 to 4.3 mV below 2·V_OC/4 at tt, from the buffer's dead
+zone near 0 V, the slope and the tap drop, and most at fast (design notes). The sigma over samples at tt, 0.78, 0.55
+and 0.46%, agrees with the held V_S offset sigma of 0.77 mV over the same samples and the comparator's 0.68 mV
+taken together (0.77, 0.55 and 0.39%). The buffer's input gate current prints as 1e-7 pA, because the
 kit's hv MOS model has no gate tunnelling. The whole-decision figures at each amplitude and corner are in the
 README's table.
 
@@ -128,5 +140,4 @@ divides it capacitively and compares it against a reference with a 3-level ADC, 
 What is not built or not met stands in signoff/pending, which CI prints. In short: the drawn and extracted sampler
 core, the real-number model, the logic bench and flow, the planted faults, an in-IP zero-current detector that works
 while the rectifier is open, and the power figures, because the synthesised sequencer does not yet simulate on
-transistors. The threshold rows have no figure, because the thresholds bench's capture flops stop ngspice in half
-of its runs (design notes).
+transistors.
