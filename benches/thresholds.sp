@@ -6,7 +6,7 @@
 .include ../spice/comparator.sp
 .param capacitance=22n frequency=200 clock=30.52u edge=2n
 .param release=100u peak={release+0.5/frequency} decide={peak+4*clock}
-.param evaluate={decide+clock/4} capture={decide+clock/2-1u}
+.param evaluate={decide+clock/4}
 
 * trial timing for the search
 .csparam release={release}
@@ -14,7 +14,7 @@
 .csparam clock={clock}
 .csparam decide={decide}
 .csparam evaluate={evaluate}
-.csparam stop={capture+0.5u}
+.csparam stop={decide+clock/2-0.5u}
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -48,28 +48,6 @@ Xstrobe_lm_b strobe_lm strobe_lm_b vdd 0 sg13g2_inv_2
 Rstrobe_h strobe_source strobe_h_in 1k
 Xstrobe_h_a strobe_h_b strobe_h_in vdd 0 sg13g2_inv_1
 Xstrobe_h_b strobe_h strobe_h_b vdd 0 sg13g2_inv_2
-
-* capture register
-* It is clocked 1 us before the strobe ends and the run stops before the strobe falls. The
-* output latch holds through that edge, so the sequencer's flops read the same level.
-Vcapture capture_source 0 PWL(0 0 {capture} 0 {capture+edge} {vdd})
-Rcapture capture_source capture_in 1k
-Xcapture_a capture_b capture_in vdd 0 sg13g2_inv_1
-Xcapture_b capture capture_b vdd 0 sg13g2_inv_2
-Xregister decided capture read vdd vdd 0 sg13g2_dfrbpq_1
-
-* decision under search, passed to the register 5 us into the strobe
-* A kit cell that follows an output latch switches inside a time step set by the slow latch.
-* Newton's steps then diverge in the cell (PSP has no voltage limiting), and ngspice, which
-* restarts each shorter step from the diverged voltages, stops with "Timestep too small". The
-* pass source's breakpoints make ngspice step finely through the one edge where the register
-* input moves.
-Vpass pass 0 PWL(0 0 {decide+5u} 0 {decide+5u+edge} 1)
-Vselect_low select_low 0 0
-Vselect_mid select_mid 0 0
-Vselect_high select_high 0 0
-Bpass read_source 0 V=v(pass)*(v(out_low)*v(select_low)+v(out_mid)*v(select_mid)+v(out_high)*v(select_high))
-Rpass read_source read 1k
 
 * sampler, buffer, ladder and comparators as in the IP
 Xsampler pzp vh vs sample mid_rst vbuf vdd 0 sampler
@@ -110,7 +88,7 @@ XCwire_pbias pbias 0 cparasitic c=4f
 .control
 set num_threads=1
 save v(vdd) v(vbuf) v(tap_low) v(tap_mid) v(tap_high) v(out_low) v(out_mid) v(out_high)
-+ v(decided) v(xcompare_low.op) v(xcompare_low.on)
++ v(xcompare_low.op) v(xcompare_low.on)
 + v(xcompare_mid.op) v(xcompare_mid.on) v(xcompare_high.op) v(xcompare_high.on)
 
 * first guess of V_S at the buffer against 2*V_OC, corrected by every trial
@@ -131,10 +109,6 @@ let trials = 0
 let drift = 0
 let index = 0
 foreach name low mid high
-  alter vselect_low dc = 0
-  alter vselect_mid dc = 0
-  alter vselect_high dc = 0
-  alter vselect_$name dc = 1
   let resolution = 0.001*ideal[index]
   let spread = 2*resolution
   let bottom = -1
@@ -143,17 +117,12 @@ foreach name low mid high
   let count = 0
   let searching = 1
   while searching gt 0
-    set held = 0
-    set moved = 1
-    set tap = 0
-    set captured = 0
-    set fault = 1
     let amplitude = level/2
     alter @vharvest[sin] = [ $&amplitude $&amplitude $&frequency $&release 0 -90 ]
     tran 1n $&stop 0 100u
     set trial = $curplot
 
-    * held input, StrongARM, latch and register
+    * held input, StrongARM and output latch
     let half = v(vdd)[0]/2
     let last = length(time) - 1
     let settled = floor(mean(time lt decide - clock/2)*length(time) + 0.5) - 1
@@ -164,14 +133,13 @@ foreach name low mid high
     let tap = v(tap_$name)[strobed]
     let split = v(xcompare_{$name}.on)[evaluated] gt v(xcompare_{$name}.op)[evaluated]
     let latched = v(out_$name)[last] gt half
-    let captured = v(decided)[last] gt half
     let reached = time[last] gt stop - 1e-7
-    let fault = (captured ne latched) + (captured ne split) + (reached eq 0)
-    echo "trial $name 2*V_OC $&level V_S $&held tap $&tap StrongARM $&split latch $&latched register $&captured"
+    let fault = (latched ne split) + (reached eq 0)
+    echo "trial $name 2*V_OC $&level V_S $&held tap $&tap StrongARM $&split latch $&latched"
     set held = "$&held"
     set moved = "$&moved"
     set tap = "$&tap"
-    set captured = "$&captured"
+    set latched = "$&latched"
     set fault = "$&fault"
     setplot const
     destroy $trial
@@ -185,7 +153,7 @@ foreach name low mid high
     let offset = $held - gain*level
     let taps[index] = $tap
     let center = (taps[index] - offset)/gain
-    if $captured gt 0
+    if $latched gt 0
       let top = level
     else
       let bottom = level
@@ -225,12 +193,12 @@ foreach name low mid high
   let index = index + 1
 end
 
-* A figure is printed only from a complete search in which every register agreed with its
-* latch and StrongARM.
-let capture_faults = faults
+* A figure is printed only from a complete search in which every output latch agreed with its
+* StrongARM and every trial reached its stop.
+let decision_faults = faults
 let settle_uv = 1e6*drift
 let resolution_pct = vecmax(widths)
-print trials capture_faults settle_uv resolution_pct
+print trials decision_faults settle_uv resolution_pct
 if faults eq 0
   if complete[0] gt 0
     let low_error_pct = errors[0]

@@ -198,7 +198,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        strobe whatever the mismatch draw.
      - Serious
      - ``thresholds`` searches each trip point on held levels: one sampled V_S a trial, one strobe four clocks after
-       the peak, the decision read from the StrongARM, the output latch and a kit flop, which must agree, and the
-       bracket halved to 0.1%. Over 30 samples at tt the sigma is 0.78, 0.55 and 0.46% (low, mid, high), against
-       0.77, 0.55 and 0.39% from the V_S and comparator offsets measured on their own (design notes, benches).
+       the peak, the decision read from the StrongARM and the output latch, which must agree, and the
+       bracket halved to 0.1%. Over 30 samples at tt the sigma is 0.91, 0.54 and 0.40% (low, mid, high), against
+       0.94, 0.56 and 0.47% predicted from the held V_S offset and each comparator's trip-to-tap offset read from
+       the same runs (schematic; design notes, benches).
      - ``thresholds`` rows over 30 samples at tt and the nominal rows at every corner.

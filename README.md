@@ -49,7 +49,7 @@ signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
 | device stress at 1.30 and 3.0 V | 3.3 V | 3.147, 3.239 V | 3.155, 3.229 V | 3.131, 3.250 V | met |
 | start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.144 V, -38 mV | 3.151 V, -28 mV | 3.127 V, -50 mV | met |
 | start 10 clocks before a crossing, 0.435 V: code (project row) | 0 | | 0 | | met |
-| active current | 1000 nA | no figure | | | pending: synthesised sequencer does not simulate on transistors |
+| active current | 1000 nA | no figure | | | pending: the power run stops, a fault to mend (R15, R19) |
 | powered-down current | 50 nA | | | no figure | pending, as above |
 | buffer phase margin | 45° | 73.0° | 80.8° | 63.2° | met |
 | bias start-up | 500 us | 5.6 us | 8.7 us | 3.2 us | met |

@@ -139,5 +139,5 @@ divides it capacitively and compares it against a reference with a 3-level ADC, 
 
 What is not built or not met stands in signoff/pending, which CI prints. In short: the drawn and extracted sampler
 core, the real-number model, the logic bench and flow, the planted faults, an in-IP zero-current detector that works
-while the rectifier is open, and the power figures, because the synthesised sequencer does not yet simulate on
-transistors.
+while the rectifier is open, and the power figures, because the power run with the synthesised sequencer on
+transistors stops, a fault still to mend.

@@ -86,7 +86,8 @@ runs at the corner named.
   voltage limiting. The operating point also leaves each output latch balanced at mid-rail, so the first decision
   resolves slowly. A bench that clears the output latches with .ic and lets the flop's input move only at a source
   edge with a breakpoint ran 430 search trials at tt over 30 mismatch samples, and the nominal runs at slow and fast,
-  without a stop. Bench fault; benches/thresholds.sp now does both (see Benches).
+  without a stop. Bench fault. benches/thresholds.sp now clears the latches and has no kit flop at all: the bench
+  reads the decision from the output latch itself (see Benches).
 
 ## Logic supply and sequencer
 
@@ -99,7 +100,13 @@ runs at the corner named.
   with "time reversal". The sequencer's time precision is now 100 ns, which the shim takes as its tick.
 - **The synthesised sequencer does not simulate on transistors.** The 197-cell netlist on the kit's cell SPICE
   stops ngspice with "Timestep too small" within 40 us, with or without the analog blocks, with KLU or SPARSE,
-  trap or gear, and any maximum step. The cause is not found, so the power bench prints no figure yet.
+  trap or gear, and any maximum step. In CI it stops 25 us in, 5 us after en rises, trouble node vref. A trial
+  deck outside the project (power bench at fast with a 2 ns clock edge built from ten stacked PULSE slices, so that
+  a breakpoint falls every 0.2 ns of each edge, trtol = 1 and KLU) ran through the powered-down millisecond and
+  stopped at the upward crossing at 1.95 ms, trouble node clk, with the sequencer not yet started; the same deck with
+  breakpoints every 2 ns through the ip_pos edges was still running when stopped. The thresholds bench's stops, a
+  kit flop diverging in Newton within a long step, are the likeliest kind of cause, but it is not shown here. This
+  is a failure still to mend (R15, R19), so the power rows have no figure.
 - **Slow clock edges droop vdd_logic.** With a 200 ns clock edge the 45 flops' clock inverters drew 41 uA through
   the header, and vdd_logic fell from 1.2 to 0.91 V. The RTL view now takes clk through a kit buffer, and the
   synthesised view needs a clock input cell and more decoupling before the power bench can be trusted.
@@ -115,16 +122,21 @@ runs at the corner named.
   comparators every clock. The strobe that first read high set the figure, so six of fifteen finished samples gave
   the mid threshold to four digits alike (-6.11 or -6.16%) whatever the mismatch draw, and half the samples stopped
   in the kit capture flop (above). benches/thresholds.sp now searches each trip point on held levels: one sampled
-  V_S a trial, held for four clocks after the peak, one strobe, the decision read from the StrongARM's split, the
-  output latch and a kit flop, which must agree. The first level is where V_S meets the tap, the step then doubles
-  outwards until the decision changes, and the bracket is halved to 0.1% of the trip point; each trial corrects the
-  gain and offset guess from the V_S it held. Cp is driven by its open-circuit voltage, so the swing from release to
-  peak is the level under test whatever the step. At tt (signoff sim, 31 runs, schematic) this takes 10 to 17 trials
-  for the three trip points and about 2 CPU-minutes a run, against 5 to 15 minutes a ramp run, and no run stops. Nominal
-  errors at tt are +2.64, +2.21 and +1.57% (low, mid, high); over 30 samples the sigma is 0.78, 0.55 and 0.46%. The
-  held V_S over the same samples has an offset sigma of 0.77 mV and the comparator bench gives 0.68 mV, together
-  1.03 mV at V_S or 4.1 mV at 2·V_OC: 0.77, 0.55 and 0.39% of the three thresholds. Every error is positive because
-  V_S at the trip sits 3.7 to 4.3 mV below 2·V_OC/4 (the buffer's dead zone of R16, the slope and the tap drop).
+  V_S a trial, held for four clocks after the peak, one strobe, the decision read from the StrongARM's split and the
+  output latch, which must agree. The first level is where V_S meets the tap, the step then doubles outwards until
+  the decision changes, and the bracket is halved to 0.1% of the trip point; each trial corrects the gain and offset
+  guess from the V_S it held. Cp is driven by its open-circuit voltage, so the swing from release to peak is the
+  level under test whatever the step. A first version also read each latch through a kit flop behind a gating
+  source; that flop only repeated the latch's level, so it was dropped. Dropping it changed the mismatch draw of
+  every later device, so the 30 samples below are not those of the CI of a33de4a (sigma 0.78, 0.55 and 0.46% there),
+  while the nominal figures are unchanged to five digits. At tt (`signoff sim signoff/bukvos.toml thresholds
+  --corner tt`, 31 runs, schematic) a run takes 11 to 20 trials for the three trip points and about 1.3 CPU-minutes,
+  against 5 to 15 minutes a ramp run, and no run stops. Nominal errors are +2.64, +2.21 and +1.57% (low, mid, high);
+  over 30 samples the sigma is 0.91, 0.54 and 0.40%. Read from the same runs' trial lines (the mean of the two
+  bracket ends), the held V_S sits 3.6, 3.8 and 4.2 mV below 2·V_OC/4 at the nominal trip points, with a sigma of
+  0.82 mV over the samples, and each comparator trips 0.66 to 0.94 mV (sigma) from its tap; together they predict
+  0.94, 0.56 and 0.47%. Every nominal error is positive because of that V_S offset (the buffer's dead zone of R16,
+  the slope and the tap drop).
 
 ## Whole-circuit runs
 
