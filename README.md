@@ -28,7 +28,7 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-Every row below comes from a `.ci/run` of commit a33de4a on a clean clone, whose `signoff run signoff/bukvos.toml`
+Every row below comes from a `.ci/run` of commit d44dfdf on a clean clone, whose `signoff run signoff/bukvos.toml`
 ran on the schematics with estimated wire loads (no block is drawn yet, and the model is not built). Later commits
 change only documents. The figures were read from that run's logs under
 build/signoff/bukvos/spec, and each cell is the worst over the row's runs at that corner. Rows marked pending stand in
@@ -39,7 +39,7 @@ signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
 | slope error of V_S against 2·V_OC | ±1.5% | -0.452% | -0.446% | -0.521% | met (schematic; extracted core pending) |
 | deviation from the best-fit line | 0.5% FS | 0.003% | 0.001% | 0.031% | met (schematic), stretch 0.25% met |
 | hold droop over 1 ms, referred to input | 20 mV | | | 1.96 mV | met |
-| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | 0.34 to 5.03, 0.71 to 4.01, 0.27 to 3.02% | | | met |
+| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -0.04 to 5.41, 0.56 to 3.81, 0.39 to 2.81% | | | met |
 | thresholds (low, mid, high), nominal (project rows) | ±8% | +2.64, +2.21, +1.57% | +1.75, +1.65, +1.10% | +5.53, +4.27, +2.94% | met |
 | code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | met |
 | latency, one amplitude per bin | 2 periods | 1.553 at each | | | met |
@@ -63,14 +63,16 @@ Every arbiter and thresholds run finishes. The arbiter bench clock is a PULSE so
 ngspice meets each edge at a breakpoint, where the smooth clock of the first cut let a long step land inside an edge
 and stop the run (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid rises, and
 only the three runs that hold the boosted gate keep reltol 1e-4. The thresholds bench finds each trip point by a
-search on held levels, with one strobe a trial (design notes, benches). That CI took 26 minutes on 8 cores (179
-CPU-minutes), with nothing else running on the machine: 19 arbiter runs of 3.2 to 12.5 minutes each (the longest is
-the slow 1.30 V run at reltol 1e-4) and 33 thresholds runs of 1 to 2 minutes. The power bench still stops, so the
+search on held levels, with one strobe a trial (design notes, benches). That CI took 28 minutes on 8 cores (187
+CPU-minutes), with nothing else running on the machine: 19 arbiter runs of 3.3 to 14.1 minutes each (the longest is
+the slow 1.30 V run at reltol 1e-4) and 33 thresholds runs of 1 to 2 minutes. The CI of a33de4a, whose arbiter
+figures are the same, took 26 minutes. The power bench still stops, so the
 two power rows are pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
-(`make plots`), both from the CI run of commit a33de4a at tt (schematic). The decision plot is the arbiter run at
+(`make plots`), both from the CI run of commit a33de4a at tt (schematic), whose transfer and arbiter benches are
+those of d44dfdf. The decision plot is the arbiter run at
 0.870 V: code 2 after 1.553 periods, with the run ending one clock after valid. The band on vs_out during tracking is
 comparator 3's kickback at each strobe.
 

@@ -87,18 +87,20 @@ Offset sigma of the comparator was 0.68 mV over 10 mismatch samples at tt (`sign
 comparator --corner tt --samples 10`, before the output latch change, with the same input pair), and of the buffer
 0.66 mV over 100 seeds at tt in a deck outside the project. Neither has a row of its own.
 
-Thresholds, referred to 2·V_OC (thresholds bench in CI, schematic, search on held levels to 0.1%):
+Thresholds, referred to 2·V_OC (thresholds bench in the CI of commit d44dfdf, schematic, search on held levels to
+0.1%):
 
 | threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | limit |
 |---|---|---|---|---|---|---|
-| low | 0.533 V | +2.64% | +1.75% | +5.53% | 0.34 to 5.03% | ±8% |
-| mid | 0.753 V | +2.21% | +1.65% | +4.27% | 0.71 to 4.01% | ±8% |
-| high | 1.065 V | +1.57% | +1.10% | +2.94% | 0.27 to 3.02% | ±8% |
+| low | 0.533 V | +2.64% | +1.75% | +5.53% | -0.04 to 5.41% | ±8% |
+| mid | 0.753 V | +2.21% | +1.65% | +4.27% | 0.56 to 3.81% | ±8% |
+| high | 1.065 V | +1.57% | +1.10% | +2.94% | 0.39 to 2.81% | ±8% |
 
-Every nominal error is positive: V_S at the trip sits 3.7 to 4.3 mV below 2·V_OC/4 at tt, from the buffer's dead
-zone near 0 V, the slope and the tap drop, and most at fast (design notes). The sigma over samples at tt, 0.78, 0.55
-and 0.46%, agrees with the held V_S offset sigma of 0.77 mV over the same samples and the comparator's 0.68 mV
-taken together (0.77, 0.55 and 0.39%). The buffer's input gate current prints as 1e-7 pA, because the
+Every nominal error is positive: at the nominal trip points V_S sits 3.6 to 4.2 mV below 2·V_OC/4 at tt, 2.3 to
+3.0 mV at slow and 7.5 to 8.1 mV at fast, from the buffer's dead zone near 0 V, the slope and the tap drop (read
+from the same runs' trial lines; design notes). Over the 30 samples at tt the held V_S offset has a sigma of 0.82 mV
+and each comparator trips 0.66 to 0.94 mV (sigma) from its tap, which together predict 0.94, 0.56 and 0.47%
+against the 0.91, 0.54 and 0.40% measured. The buffer's input gate current prints as 1e-7 pA, because the
 kit's hv MOS model has no gate tunnelling. The whole-decision figures at each amplitude and corner are in the
 README's table.
 
