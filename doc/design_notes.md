@@ -164,9 +164,10 @@ d_cosim), each started one clock after an upward crossing.
 - **reltol 1e-3 steps over the gate's overshoot.** At reltol 1e-3 a decision took half the CPU time with the same
   code, latency and V_S, but the overshoot at switch-off read 2.012 V against 2.042 V at 1e-4, and the same setting
   with the kit clock buffer still in place stopped at 5.3 ms. Only the runs that hold gate_drive (1.30 V from the
-  standard start) keep the configuration's 1e-4. Tightening reltol only around the switch-off does not work: a run
-  at 1e-3 that stopped 60 us before the switch-off and resumed after `option reltol` set to 1e-4, 1e-5 or 1e-6 took
-  the same 18169 points and read the same 2.4495 V (2.4638 V at 1e-4 throughout), as ngspice reads reltol only when
-  tran starts. At 1e-3 the runs after a flip and at 3.0 V read the same stress (3.144 against 3.147 V, 3.239 against
-  3.238 V) and electrode voltage (-38 against -37 mV) as at 1e-4. One run alone at tt takes 270 s after a flip and
-  190 s at 3.0 V at 1e-3, and 480 s for the standard 1.30 V run at 1e-4.
+  standard start) keep the configuration's 1e-4. Tightening reltol only around the switch-off does not work: a 1.30
+  V run at 1e-3 (ngspice on copies of the CI run folders of commit 43542fb) that stopped 60 us before the switch-off
+  and resumed after `option reltol` set to 1e-4, 1e-5 or 1e-6 took the same 18169 points and read the same 2.4495 V
+  (2.4638 V at 1e-4 throughout), as ngspice reads reltol only when tran starts. At 1e-3 the runs after a flip and at
+  3.0 V read the same stress (3.144 against 3.147 V, 3.239 against 3.238 V) and electrode voltage (-38 against -37
+  mV) as at 1e-4. One run alone at tt takes 270 s after a flip and 190 s at 3.0 V at 1e-3, and 480 s for the
+  standard 1.30 V run at 1e-4.
