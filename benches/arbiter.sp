@@ -58,8 +58,11 @@ set num_threads=1
 * holds the code, latency, held V_S, electrode voltage or device stress, which are the same at
 * ngspice's default 1e-3 in half the CPU time. ngspice reads reltol only when tran starts, so one
 * run cannot change it half way.
+* At 1e-3 the default charge tolerance (10 fC) is above the charge on a StrongARM node, and long
+* steps can leave it balanced or split it the wrong way, so those runs take chgtol = 1e-15, which
+* kept every decision right down to 1 mV of overdrive in the comparator's own tests.
 if (amplitude lt 1.29) or (amplitude gt 1.31) or (start_offset gt 100u)
-  option reltol=1e-3
+  option reltol=1e-3 chgtol=1e-15
 end
 
 * run until one clock after valid, or two periods after the start

@@ -43,10 +43,23 @@ Rlow_buffer low_inp_source low_inp 10k
 Clow_buffer low_inp 0 0.5p
 
 * devices and their loads
+* Each output drives the sequencer's gates on cmp_high, the most loaded of the three, and its wiring.
 Xdut inp inn clk out vdd 0 comparator
-XI_load out_load out vdd_bench 0 sg13g2_inv_1
+XC_wire_out out 0 cparasitic c=4f
+XI_load_nand out_nand out vdd_bench vdd_bench vdd_bench 0 sg13g2_nand3_1
+XI_load_and out_and out vdd_bench vdd_bench 0 sg13g2_and2_1
+XI_load_xor out_xor out 0 vdd_bench 0 sg13g2_xor2_1
 Xlow low_inp low_inn clk low_out vdd_bench 0 comparator
-XI_low_load low_out_load low_out vdd_bench 0 sg13g2_inv_1
+XC_wire_low_out low_out 0 cparasitic c=4f
+XI_low_load_nand low_nand low_out vdd_bench vdd_bench vdd_bench 0 sg13g2_nand3_1
+XI_low_load_and low_and low_out vdd_bench vdd_bench 0 sg13g2_and2_1
+XI_low_load_xor low_xor low_out 0 vdd_bench 0 sg13g2_xor2_1
+
+.csparam supply={vdd}
+
+* ngspice's default charge tolerance (10 fC) is above the charge on a StrongARM node, and at
+* reltol 1e-3 long steps let it stay balanced or split the wrong way; the idle pass runs there.
+.options chgtol=1e-16
 
 .control
 set num_threads=1
@@ -137,7 +150,7 @@ print decision_us offset_mv kickback_mv kick_peak_mv supply_na idle_na wrong_dec
 
 * Glitches: every crossing of vdd/2 by either output beyond those that its decided levels
 * need, counted in pairs from the end of the first evaluation. The second run repeats the
-* steps at the thresholds bench's reltol of 1e-3, where a latch with fF nodes can flip unseen.
+* steps at reltol 1e-3, as most arbiter runs use.
 set glitch_total = 0
 set low_wrong_total = 0
 foreach pass 0 1
@@ -186,5 +199,42 @@ end
 let glitches = $glitch_total
 let low_tap_wrong_decisions = $low_wrong_total
 print low_tap_wrong_decisions glitches
+
+* decisions across long steps
+* Strobes 1 ms apart at reltol 1e-3 and a 100 us maximum step, as in an idle arbiter run, with 1 mV of
+* input. At ngspice's default chgtol such steps left the StrongARM's split unresolved or wrong.
+setplot const
+let idle_period = 1e-3
+let clock_high = period/2
+let switch_time = delay + 1.5*idle_period
+let switch_end = switch_time + 1e-6
+let idle_stop = delay + 3*idle_period + period
+alter @vclock[pulse] = [ $&supply 0 $&delay 2e-9 2e-9 $&clock_high $&idle_period ]
+alter @vpattern[pwl] = [ 0 1e-3 $&switch_time 1e-3 $&switch_end -1e-3 ]
+alter @vlow_buffer[pwl] = [ 0 0.134 $&idle_stop 0.134 ]
+tran 1n $&idle_stop 0 100u
+let idle_half = supply/2
+let idle_wrong = 0
+let strobe = 0
+while strobe le 3
+  let decided_at = delay + strobe*idle_period + period/2 - 0.1e-6
+  let held_at = delay + (strobe + 1)*idle_period - 0.1e-6
+  let expected = strobe lt 2
+  let out_decided = -1
+  let low_decided = -1
+  meas tran out_decided find v(out) at=$&decided_at
+  meas tran low_decided find v(low_out) at=$&decided_at
+  let idle_wrong = idle_wrong + ((out_decided gt idle_half) ne expected) + (low_decided lt idle_half)
+  if strobe lt 3
+    let out_held = -1
+    let low_held = -1
+    meas tran out_held find v(out) at=$&held_at
+    meas tran low_held find v(low_out) at=$&held_at
+    let idle_wrong = idle_wrong + ((out_held gt idle_half) ne expected) + (low_held lt idle_half)
+  end
+  let strobe = strobe + 1
+end
+let idle_wrong_decisions = idle_wrong
+print idle_wrong_decisions
 .endc
 .end

@@ -2,13 +2,18 @@
 .include ../spice/sampler.sp
 .include ../spice/ota.sp
 .include ../spice/bias.sp
+.include ../spice/ladder.sp
 .include ../spice/comparator.sp
 .param amplitude=1.30 crossing=100u frequency=200 capacitance=22n
 .param hold={crossing+0.5/frequency}
 
 * supplies
 Vdd vdd 0 {vdd}
-Vthreshold threshold 0 0.2
+
+* reference ladder, which also sets the vs reset level
+Vreference reference 0 0.6
+Rreference reference vref 10k
+Xladder vref zero tap_low tap_mid tap_high vdd 0 vdd 0 ladder
 
 * harvester released at an upward zero crossing; it keeps swinging through the hold
 Ipiezo 0 pzp SIN(0 {amplitude*3.14159265*frequency*capacitance} {frequency} {crossing} 0 0)
@@ -29,12 +34,12 @@ Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
 Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
 
 * sampler, loaded by the buffer and its comparators
-Xsampler pzp vh vs sample mid_rst vbuf vdd 0 sampler
+Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler
 Xbias vdd nbias pbias vdd 0 bias
 Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
-Xcompare_low vbuf threshold 0 out_low vdd 0 comparator
-Xcompare_mid vbuf threshold 0 out_mid vdd 0 comparator
-Xcompare_high vbuf threshold 0 out_high vdd 0 comparator
+Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
+Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
+Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
 XCload vbuf 0 cap_cmim w=18.2u l=18.2u
 
 .tran 1u {hold+1.02m} 0 2u

@@ -11,16 +11,16 @@ V_enable enable_src 0 {vdd}
 R_enable enable_src enable 10k
 
 * input from the divider array
-V_in in_src 0 0.2
+V_in in_src 0 0.26
 R_in in_src inp 100k
 C_in inp 0 1.8p
 
 * ladder taps and an idle clock
-V_tap_low tap_low_src 0 0.1333
+V_tap_low tap_low_src 0 0.2333
 R_tap_low tap_low_src tap_low 1meg
-V_tap_mid tap_mid_src 0 0.1889
+V_tap_mid tap_mid_src 0 0.2889
 R_tap_mid tap_mid_src tap_mid 1meg
-V_tap_high tap_high_src 0 0.2667
+V_tap_high tap_high_src 0 0.3667
 R_tap_high tap_high_src tap_high 1meg
 V_clk clk_src 0 0
 R_clk clk_src clk 10k
@@ -41,7 +41,7 @@ X_cmp_high out tap_high clk cmp_high vdd 0 comparator
 C_pin out 0 0.5p
 
 * closed-loop copy for the step response
-V_step step_src 0 pwl(0 0.1 20u 0.1 20.1u 0.36 170u 0.36 170.1u 0.1)
+V_step step_src 0 pwl(0 0.1 20u 0.1 20.1u 0.425 170u 0.425 170.1u 0.1)
 R_step step_src step_in 100k
 X_ota_step step_in step_out step_out enable pbias nbias vdd 0 ota
 X_step_low step_out tap_low clk step_low vdd 0 comparator
@@ -49,11 +49,18 @@ X_step_mid step_out tap_mid clk step_mid vdd 0 comparator
 X_step_high step_out tap_high clk step_high vdd 0 comparator
 C_step_pin step_out 0 0.5p
 
+* operating point
+* The comparators' idle tail nodes are set only by leakage, and at slow with the loads near the
+* top of the input range Newton, gmin and source stepping all fail, after which ngspice quietly
+* takes a transient operating point with the bias not started. A 1e14 Ohm shunt on every node
+* conditions the matrix. The gate current read from V_in includes the shunts' few fA.
+.options rshunt=1e14
+
 .control
 set num_threads=1
 save out inn inp i(V_ota) i(V_in) step_out
 
-* operating point at 0.2 V
+* operating point at 0.26 V
 op
 let supply_na = i(V_ota)*1e9
 let gate_op_pa = abs(i(V_in))*1e12
@@ -74,7 +81,7 @@ let phase_margin_deg = 180 + phase_at_unity
 print dc_gain_db unity_gain_hz phase_margin_deg
 
 * closed-loop error at the range ends
-dc V_in 0.1 0.36 0.26
+dc V_in 0.1 0.425 0.325
 let error_mv = (v(out) - v(inp))*1e3
 let error_low_mv = error_mv[0]
 let error_high_mv = error_mv[1]
@@ -94,7 +101,7 @@ let settle_up_end = 0
 let settle_down_end = 0
 meas tran final_high avg v(step_out) from=160u to=170u
 meas tran final_low avg v(step_out) from=310u to=320u
-let band = 0.26e-3
+let band = 0.325e-3
 let error_up = abs(v(step_out) - final_high)
 let error_down = abs(v(step_out) - final_low)
 meas tran settle_up_end when error_up=band fall=last from=20u to=170u

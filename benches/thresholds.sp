@@ -50,10 +50,10 @@ Xstrobe_h_a strobe_h_b strobe_h_in vdd 0 sg13g2_inv_1
 Xstrobe_h_b strobe_h strobe_h_b vdd 0 sg13g2_inv_2
 
 * sampler, buffer, ladder and comparators as in the IP
-Xsampler pzp vh vs sample mid_rst vbuf vdd 0 sampler
+Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler
 Xbias vdd nbias pbias vdd 0 bias
 Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
-Xladder vref tap_low tap_mid tap_high vdd 0 vdd 0 ladder
+Xladder vref zero tap_low tap_mid tap_high vdd 0 vdd 0 ladder
 Xcompare_low vbuf tap_low strobe_lm out_low vdd 0 comparator
 Xcompare_mid vbuf tap_mid strobe_lm out_mid vdd 0 comparator
 Xcompare_high vbuf tap_high strobe_h out_high vdd 0 comparator
@@ -61,6 +61,7 @@ XCload vbuf 0 cap_cmim w=18.2u l=18.2u
 
 * top-level wire loads
 XCwire_vs_out vbuf 0 cparasitic c=20f
+XCwire_zero zero 0 cparasitic c=5f
 XCwire_tap_low tap_low 0 cparasitic c=5f
 XCwire_tap_mid tap_mid 0 cparasitic c=5f
 XCwire_tap_high tap_high 0 cparasitic c=5f
@@ -79,6 +80,12 @@ XCwire_pbias pbias 0 cparasitic c=4f
 * singular matrix at the buffer's zero node before gmin stepping takes over, so it is skipped.
 .options noopiter
 
+* charge tolerance
+* At the default 10 fC, above the charge on a StrongARM node, one trial of one of 30 samples at tt
+* (seed 27, high threshold, 1.4 mV from the tap) stopped with "Timestep too small" before its strobe, and
+* the same deck at 1e-16 runs every trial to its stop.
+.options chgtol=1e-16
+
 * output latches cleared at the operating point
 * Left alone, the operating point balances each output latch at mid-rail, and the decision
 * then starts from a metastable state. In the IP the latch always holds an earlier decision.
@@ -93,14 +100,14 @@ save v(vdd) v(vbuf) v(tap_low) v(tap_mid) v(tap_high) v(out_low) v(out_mid) v(ou
 
 * first guess of V_S at the buffer against 2*V_OC, corrected by every trial
 let gain = 0.249
-let offset = -0.0036
+let offset = 0.0964
 
 * search
 * Each search first tries the level at which V_S meets the tap, then steps outwards,
 * doubling the step, until the decision changes. It then halves the bracket until the bracket
 * is at most 0.1% of the ideal trip wide. Both ends of the bracket are decisions.
 compose ideal values 0.533 0.753 1.065
-compose taps values 0.1332 0.1887 0.2664
+compose taps values 0.2332 0.2887 0.3664
 compose errors values 0 0 0
 compose widths values 0 0 0
 compose complete values 0 0 0

@@ -157,14 +157,26 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Fast corner, 70 C. vs is reset to 0 V, below the buffer's input floor near 50 mV, so V_S is low by 6.6 mV and
        the low threshold errs by +6.8%.
      - Serious
-     - Not made yet.
-     - ``thresholds`` rows over 30 samples and the nominal rows at every corner.
+     - vs resets to the ladder's tap 9 (V_REF/6, 0.1 V), inside the buffer's range at every corner, and every
+       threshold tap moves up by the same 9 units. The held V_S now sits 0.15 to 0.30 mV below the tap plus
+       2·V_OC/4, and the nominal threshold errors are +0.28 to +0.63% at every corner (CI of f64a26b,
+       sampler extracted; design notes).
+     - ``thresholds`` rows over 30 samples and the nominal rows at every corner; ``transfer`` prints the offset.
    * - R17
      - The comparator's output latch is set through skewed gates and carries 20 fF of cap_cmim on each node because a
        long step at the default charge tolerance flipped it.
      - Serious
-     - Not made yet. The latch is unchanged.
-     - ``comparator`` bench glitch count. The retained code read one clock after valid in every ``arbiter`` run.
+     - Simulator setting. At ngspice's default chgtol (10 fC) a long step ran through the StrongARM's regeneration,
+       so at reltol 1e-3 decisions of 1 mV or less went wrong or stayed unresolved and two runs stopped on a strobe
+       edge. The output latch itself never flipped, with or without its 20 fF. The comparator and thresholds benches set
+       chgtol = 1e-16 (one thresholds trial at the default stopped before its strobe) and
+       the arbiter runs at reltol 1e-3 set 1e-15. The other benches keep the default, because 1e-16 everywhere
+       costs about 1.9 times the CPU time of an arbiter run. The output
+       latch is a NAND pair set through plain hv inverters with no added capacitance, because the StrongARM's common
+       mode stays below 0.28 V against inverter thresholds of 0.57 V or more, and it is sized for the sequencer's
+       gates on cmp_high (design notes, comparator).
+     - ``comparator`` bench ``glitches`` and ``idle_wrong_decisions`` (strobes 1 ms apart at reltol 1e-3 and a
+       100 us step): 0 at tt, slow and fast. ``thresholds`` ``decision_faults`` in every run. Every ``arbiter`` run in CI, at 1e-15 where it runs at reltol 1e-3.
    * - R18
      - CI took an hour. Each arbiter run simulated 11 ms after the start whatever the decision took.
      - Minor
@@ -172,27 +184,33 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        Only the three runs that hold gate_drive keep reltol 1e-4; the rest run at 1e-3, which gives the same code,
        latency, stress and electrode voltage. The thresholds bench searches held levels with one strobe a trial,
        about 2 minutes a run.
-     - The time of a whole ``.ci/run``: 26 minutes on 8 cores (179 CPU-minutes) for commit a33de4a on a clean
-       clone, given in the README.
+     - The time of a whole ``.ci/run``: 26 minutes on 8 cores for commit a33de4a, and 47 minutes (265 CPU-minutes)
+       for f64a26b, which adds the drawn core, the extracted sampler in every bench and chgtol 1e-15 in the arbiter
+       runs at reltol 1e-3. Over the aim again; it stands in signoff/pending.
    * - R19
      - The synthesised sequencer on the kit's transistor cells stops within 40 us, so the power rows have no figure.
      - Serious
-     - Not made yet.
-     - ``power`` rows ``active_current`` at tt and ``powerdown_current`` at fast.
+     - Not made. Two trial benches outside the project (staircase clock edges; then 0.5 ns PULSE edges, a clock
+       input buffer, KLU and chgtol 1e-15) reached 1.95 ms at fast, and 1.20 ms at tt and 2.10 ms at fast after 12
+       and 30 CPU-minutes, each stopping on a clock edge (design notes, logic supply and sequencer).
+     - ``power`` rows ``active_current`` at tt and ``powerdown_current`` at fast, pending.
    * - R20
      - The ladder draws 144 nA at fast against 100 nA planned, and the comparator offset budget is not measured over
        samples.
      - Minor
-     - Not made yet.
-     - The datasheet's threshold and current budgets, each naming its run.
+     - The datasheet gives the threshold budget from the CI of f64a26b (systematic error at each corner, and the
+       spread of the samples against the buffer's and comparator's own offsets) and the current budget block by
+       block, with the ladder's 144 nA at fast.
+     - ``thresholds`` rows; datasheet, threshold and current budgets, each naming its run.
    * - R21
      - The sequencer closes the sampling switch at clock 6 of RESET and opens it at the peak, so the boost capacitor
        holds for up to 4.8 ms, against 2.6 ms in the transfer and droop benches.
      - Serious
-     - Not made yet. In an arbiter run at tt and 0.870 V (start one clock after an upward crossing, schematic) the
-       boost voltage fell from 1.161 V after the close to 1.144 V at the peak. Fast and slow are not run yet.
-     - A transfer run with the sequencer's timing printing the boost voltage at the peak is not built yet.
-       ``gate_drive`` covers the peak gate voltage only.
+     - The transfer bench closes the switch 2.3 ms before the release. With 0.45 um devices on the gate node the
+       boost fell to 1.141 V at fast for 1.30 V (0.865 vdd), as Mgate_off and Mcharge_top leaked 15 and 5.5 pA at
+       the peak. Both now have L = 1 um, and the boost at the peak is at least 1.200 V at fast on the schematic.
+       Slope and deviation moved by less than 0.01%.
+     - ``transfer`` prints boost_min_v and gate_drive_min_v at every corner, on the extracted core.
    * - R22
      - Thresholds, tt, 30 samples. Half of the runs stopped, and the mid threshold of six of the rest read the same
        strobe whatever the mismatch draw.

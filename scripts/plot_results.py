@@ -30,7 +30,7 @@ def transfer(folder, output):
     bottom.set_ylabel("deviation (% FS)")
     bottom.set_xlabel("2·V_OC (V)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"transfer bench, {folder.name}, schematic (largest deviation {deviation:.3f}% FS)", fontsize=9)
+    figure.suptitle(f"transfer bench, {folder.name}, sampler extracted (largest deviation {deviation:.4f}% FS)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 
@@ -56,7 +56,7 @@ def decision(folder, output):
     axes[3].set_xlabel("time (ms)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"arbiter bench, {folder.name}, schematic", fontsize=9)
+    figure.suptitle(f"arbiter bench, {folder.name}, sampler extracted, other blocks schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 

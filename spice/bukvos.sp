@@ -14,20 +14,21 @@ Xsequencer clk logic_rst_n start ip_pos cmp_low cmp_mid cmp_high rect_off rst_p 
 
 * harvester port
 Xports pzp pzn rst_p gnd_n vdd vss port_switch
-Xsampler pzp vh vs sample mid_rst vs_out vdd vss sampler
+Xsampler pzp vh vs sample mid_rst zero vs_out vdd vss sampler
 
 * buffer and bias
 Xbias bias_en nbias pbias vdd vss bias
 Xbuffer vs vs_out vs_out bias_en pbias nbias vdd vss ota
 
 * thresholds
-Xladder vref tap_low tap_mid tap_high bias_en select_over vdd vss ladder
+Xladder vref zero tap_low tap_mid tap_high bias_en select_over vdd vss ladder
 Xcompare_low vs_out tap_low strobe_lm cmp_low vdd vss comparator
 Xcompare_mid vs_out tap_mid strobe_lm cmp_mid vdd vss comparator
 Xcompare_high vs_out tap_high strobe_h cmp_high vdd vss comparator
 
 * estimated wire loads
 XCwire_vs_out vs_out vss cparasitic c=20f
+XCwire_zero zero vss cparasitic c=5f
 XCwire_tap_low tap_low vss cparasitic c=5f
 XCwire_tap_mid tap_mid vss cparasitic c=5f
 XCwire_tap_high tap_high vss cparasitic c=5f

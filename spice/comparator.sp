@@ -1,4 +1,4 @@
-* PMOS-input StrongARM comparator with sampled inputs and a gated NAND output latch
+* PMOS-input StrongARM comparator with sampled inputs and a NAND output latch
 
 * low-leakage gates on thick-oxide devices, 100 times less off current than the thin ones
 .subckt comparator_inv y a vdd vss
@@ -24,21 +24,6 @@ XM_down_b y b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.
 XC_wire_y y vss cparasitic c=1f
 XC_wire_stack stack vss cparasitic c=0.5f
 .ends comparator_nor2
-
-.subckt comparator_inv_low y a vdd vss
-XM_up y a vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, pulls the threshold down
-XM_down y a vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; strong, threshold 0.42 to 0.47 V
-XC_wire_y y vss cparasitic c=1f
-.ends comparator_inv_low
-
-.subckt comparator_nand2_high y a b vdd vss
-XM_up_a y a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, pushes the threshold of a up
-XM_up_b y b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XM_up_a
-XM_down_a y a stack vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, threshold of a 0.58 to 0.81 V
-XM_down_b stack b vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM_down_a
-XC_wire_y y vss cparasitic c=1f
-XC_wire_stack stack vss cparasitic c=0.5f
-.ends comparator_nand2_high
 
 .subckt comparator inp inn clk out vdd vss
 
@@ -75,22 +60,15 @@ XM_reset_xn xn enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.
 XM_reset_op op enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, resets within nanoseconds
 XM_reset_on on enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum switch, resets within nanoseconds
 
-* decision gating
-* The output latch may only move once the StrongARM has split: set needs on above the high
-* threshold of the gating NAND and op below the low threshold of its detector, which the
-* common-mode rise of both nodes can never give at once.
-XI_low_p op_low op vdd vss comparator_inv_low
-XI_low_n on_low on vdd vss comparator_inv_low
-XI_gate_set set_b on op_low vdd vss comparator_nand2_high
-XI_gate_clear clear_b op on_low vdd vss comparator_nand2_high
+* set and clear
+* No threshold skew is needed here. The NMOS pair holds both StrongARM nodes below 0.28 V until
+* they split, and these inverters switch at 0.57 V or more, so a common-mode rise cannot reach the latch.
+XI_set_drive set_b on vdd vss comparator_inv
+XI_clear_drive clear_b op vdd vss comparator_inv
 
 * output latch
-* Each latch node carries 20 fF. With only its few fF of wiring the latch's charge stays below
-* ngspice's charge tolerance, and at reltol 1e-3 a long step flipped it with both inputs idle.
 XI_set out set_b out_b vdd vss comparator_nand2
 XI_clear out_b clear_b out vdd vss comparator_nand2
-XC_hold_out out vss cap_cmim w=3.65u l=3.65u ; 20 fF, 24 fC swing, above the 10 fC charge tolerance
-XC_hold_out_b out_b vss cap_cmim w=3.65u l=3.65u ; matched to XC_hold_out
 
 * wire loads
 XC_wire_inp inp vss cparasitic c=3f
@@ -108,8 +86,6 @@ XC_wire_xp xp vss cparasitic c=1f
 XC_wire_xn xn vss cparasitic c=1f
 XC_wire_op op vss cparasitic c=1f
 XC_wire_on on vss cparasitic c=1f
-XC_wire_op_low op_low vss cparasitic c=1f
-XC_wire_on_low on_low vss cparasitic c=1f
 XC_wire_set_b set_b vss cparasitic c=1f
 XC_wire_clear_b clear_b vss cparasitic c=1f
 XC_wire_out out vss cparasitic c=2f

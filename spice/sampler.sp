@@ -1,5 +1,5 @@
 * sampler: bootstrapped hv sampling switch, hold and 1/4 divider array, vs reset
-.subckt sampler pzp vh vs sample mid_rst vbuf vdd vss
+.subckt sampler pzp vh vs sample mid_rst zero vbuf vdd vss
 
 * phase inverters
 Xinvert_sample sample_b sample vdd vss sg13g2_inv_1
@@ -11,12 +11,12 @@ XMswitch pzp gate vh vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.
 * boost capacitor, one array unit
 XCboost top bottom cap_cmim w=18.2u l=18.2u ; 497 fF against about 15 fF on gate, so Vgs = 0.97 vdd
 XMcharge_bottom bottom sample_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in far less than a clock
-XMcharge_top vdd gate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, the highest node in either phase
+XMcharge_top vdd gate top top sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, the highest node in either phase; L = 1 um leaks 1.1 pA off top at the peak (fast, 70 C), 5.5 pA at 0.45 um
 XMinput bottom gate pzp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; puts the capacitor under the input in track
 
 * gate drive
 XMtop_gate gate pgate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate rises in tens of ns
-XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice Mtop_gate so the gate falls while Mtop_gate is still on
+XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outdrives Mtop_gate so the gate falls while Mtop_gate is still on; L = 1 um leaks 1.3 pA at 2.44 V (fast, 70 C), 15 pA at 0.45 um
 XMpgate_up pgate gate top top sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds Mtop_gate off in hold
 XMpgate_down pgate gate bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps Mtop_gate at Vgs = -vdd in track
 XMkick pgate sample bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts the track phase before the gate is up
@@ -33,25 +33,33 @@ XClower1 vs vss cap_cmim w=18.2u l=18.2u
 XClower2 vs vss cap_cmim w=18.2u l=18.2u
 XClower3 vs vss cap_cmim w=18.2u l=18.2u
 
-* dummy ring
+* dummy ring around the 3 by 4 core, and the three dummies inside it
 XCdummy1 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy2 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy3 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy4 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy5 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy6 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy7 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy8 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy9 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy10 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy11 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy12 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy13 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy14 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy15 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy16 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy17 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy18 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy19 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy20 vss vss cap_cmim w=18.2u l=18.2u
+XCdummy21 vss vss cap_cmim w=18.2u l=18.2u
 
-* vs reset, a T switch whose middle node follows vbuf while open
+* vs reset to zero, a T switch whose middle node follows vbuf while open
+* zero is the ladder's tap at V_REF/6, inside the buffer's input range at every corner, so the buffer
+* is already balanced when vs is released and its input pair's gate charge stays put.
 XMreset_vs vs mid_rst reset_middle vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; hv for low leakage, 0.2 fF on vs
-XMreset_ground reset_middle mid_rst vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; vs to 0 within a clock
+XMreset_zero reset_middle mid_rst zero vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; vs to zero within a clock
 XMreset_follow reset_middle mid_rst_b vbuf vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; leaves Mreset_vs with no drain-source voltage
-
-* estimated wire and plate loads
-XCwire_vh vh vss cparasitic c=15f
-XCwire_vs vs vss cparasitic c=6f
-XCwire_gate gate vss cparasitic c=4f
-XCwire_top top vss cparasitic c=3f
-XCwire_bottom bottom vss cparasitic c=8f
-XCwire_pgate pgate vss cparasitic c=1f
-XCwire_middle reset_middle vss cparasitic c=1f
-XCwire_sample_b sample_b vss cparasitic c=1f
-XCwire_reset_b mid_rst_b vss cparasitic c=1f
 .ends sampler

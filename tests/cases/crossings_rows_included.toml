@@ -1,0 +1,5 @@
+[[spec]]
+name = "ota_phase_margin"
+figure = "ota.phase_margin_deg"
+min = 45
+unit = "deg"

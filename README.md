@@ -17,9 +17,9 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
  bench: I_p || Cp between pzp and pzn, rectifier (open while rect_off), port clamp 3.2 V, V_REF 0.600 V
    pzp ──[port_switch: 200 um hv NMOS to vss, rst_p]   pzn ──[port_switch: 30 um hv NMOS to vss, gnd_n]
    pzp ──[sampler: bootstrapped hv switch]── vh ── C_H (4 units) ── vss
-                                             vh ── C_A (1) ── vs ── C_B (3) ── vss     (vs reset by a T switch)
+                                             vh ── C_A (1) ── vs ── C_B (3) ── vss     (vs reset to zero by a T switch)
    vs ──[ota: two-stage Miller buffer, hv PMOS pair with its n-well on its source]── vs_out
-   vref ──[ladder: 54 rhigh units]── taps 12, 17, 24 (32, the overrange tap, for comparator 3)
+   vref ──[ladder: 54 rhigh units]── zero (tap 9, V_REF/6), taps 21, 26, 33 (41, the overrange tap, for comparator 3)
    vs_out, taps ──[comparator x3: PMOS-input StrongARM with sampled inputs]── cmp_low, cmp_mid, cmp_high
    clk, start, ip_pos, cmp ──[sequencer, on vdd_logic]── controls, code, load strobes, rect_off
    en ──[logic_power: hv PMOS header to vdd_logic, output clamps, hv retention latches on vdd]── vcr, valid, over
@@ -28,57 +28,69 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-Every row below comes from a `.ci/run` of commit d44dfdf on a clean clone, whose `signoff run signoff/bukvos.toml`
-ran on the schematics with estimated wire loads (no block is drawn yet, and the model is not built). Later commits
-change only documents. The figures were read from that run's logs under
-build/signoff/bukvos/spec, and each cell is the worst over the row's runs at that corner. Rows marked pending stand in
-signoff/pending with their reasons, and the verdict is SIGNOFF OPEN.
+The rows below come from the `.ci/run` of commit f64a26b on a clean clone. Its `signoff run signoff/bukvos.toml`
+simulated the sampler as its extracted layout and every other block as a schematic with estimated wire loads, and
+`signoff run signoff/sampler.toml` judged the drawn core alone (zero DRC errors, LVS match, slope on the extracted
+netlist at every corner, both planted sampler faults caught). Each cell is the worst over the row's runs at that
+corner, read from that run's logs under build/signoff/. Rows marked pending stand in signoff/pending with their
+reasons.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| slope error of V_S against 2·V_OC | ±1.5% | -0.452% | -0.446% | -0.521% | met (schematic; extracted core pending) |
-| deviation from the best-fit line | 0.5% FS | 0.003% | 0.001% | 0.031% | met (schematic), stretch 0.25% met |
-| hold droop over 1 ms, referred to input | 20 mV | | | 1.96 mV | met |
-| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -0.04 to 5.41, 0.56 to 3.81, 0.39 to 2.81% | | | met |
-| thresholds (low, mid, high), nominal (project rows) | ±8% | +2.64, +2.21, +1.57% | +1.75, +1.65, +1.10% | +5.53, +4.27, +2.94% | met |
-| code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | met |
-| latency, one amplitude per bin | 2 periods | 1.553 at each | | | met |
-| code, 0.663 and 0.843 V | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| latency, 0.663 and 0.843 V | 2 periods | 1.553 | 1.553 | 1.553 | met |
-| boosted gate at 1.30 V | 2.62 V | 2.464 V | 2.354 V | 2.473 V | met |
-| device stress at 1.30 and 3.0 V | 3.3 V | 3.147, 3.239 V | 3.155, 3.229 V | 3.131, 3.250 V | met |
-| start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.144 V, -38 mV | 3.151 V, -28 mV | 3.127 V, -50 mV | met |
-| start 10 clocks before a crossing, 0.435 V: code (project row) | 0 | | 0 | | met |
-| active current | 1000 nA | no figure | | | pending: the power run stops, a fault to mend (R15, R19) |
-| powered-down current | 50 nA | | | no figure | pending, as above |
-| buffer phase margin | 45° | 73.0° | 80.8° | 63.2° | met |
-| bias start-up | 500 us | 5.6 us | 8.7 us | 3.2 us | met |
-| buffer input gate current (project row) | 0.3 pA | | | 1e-7 pA | met (the hv model has no gate tunnelling) |
-| logic_power current with en low (project row) | 15 nA | 0.065 nA | 0.0076 nA | 0.72 nA | met |
-| code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | met |
-| model against transistors | 1% | | | | pending: model not built |
-| logic bench, flow slack and violations | 0 | | | | pending: not built |
+| row | limit | tt | slow | fast | netlist | status |
+|---|---|---|---|---|---|---|
+| slope error of V_S against 2·V_OC | ±1.5% | -0.309% | -0.304% | -0.344% | extracted | met |
+| deviation from the best-fit line | 0.5% FS | 0.0003% | 0.005% | 0.0007% | extracted | met, stretch 0.25% met |
+| hold droop over 1 ms, referred to input | 20 mV | | | 1.60 mV | extracted | met |
+| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | 29 of 30 samples; see below | | | sampler extracted | failed in this CI, met in a rerun at b38eecf (below) |
+| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.37, +0.59, +0.36% | +0.28, +0.47, +0.28% | +0.42, +0.63, +0.32% | sampler extracted | met |
+| code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | sampler extracted | met |
+| latency, one amplitude per bin | 2 periods | 1.553 at each | | | sampler extracted | met |
+| code, 0.663 and 0.843 V | 0 | 0, 0 | 0, 0 | 0, 0 | sampler extracted | met |
+| latency, 0.663 and 0.843 V | 2 periods | 1.553 | 1.553 | 1.553 | sampler extracted | met |
+| boosted gate at 1.30 V | 2.62 V | 2.426 V | 2.311 V | 2.523 V | sampler extracted | met |
+| device stress at 1.30 and 3.0 V | 3.3 V | 3.145, 3.239 V | 3.153, 3.229 V | 3.129, 3.250 V | sampler extracted | met |
+| start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.142 V, -38 mV | 3.145 V, -28 mV | 3.129 V, -50 mV | sampler extracted | met |
+| port switch: RESET of a Cp flipped to 3.2 V, clocks to 0.1 V and lowest electrode (project rows) | 4 clocks, -0.1 V | 1.56, -38 mV | 3.31, -29 mV | 1.00, -50 mV | schematic | met |
+| active current | 1000 nA | no figure | | | | pending: the power run stops, a fault to mend (R15, R19) |
+| powered-down current | 50 nA | | | no figure | | pending, as above |
+| buffer phase margin | 45° | 73.0° | 80.8° | 63.1° | schematic | met |
+| bias start-up | 500 us | 5.6 us | 8.7 us | 3.2 us | schematic | met |
+| buffer input gate current (project row) | 0.3 pA | | | 0.013 pA | schematic | met (the shunts' few fA; the hv model has no gate tunnelling) |
+| logic_power current with en low (project row) | 15 nA | 0.065 nA | 0.0076 nA | 0.72 nA | schematic | met |
+| code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | schematic | met |
+| model against transistors | 1% | | | | | pending: model not built |
+| logic bench, flow slack and violations | 0 | | | | | pending: not built |
 
-Every arbiter and thresholds run finishes. The arbiter bench clock is a PULSE source with real 20 ns edges, so
-ngspice meets each edge at a breakpoint, where the smooth clock of the first cut let a long step land inside an edge
-and stop the run (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid rises, and
-only the three runs that hold the boosted gate keep reltol 1e-4. The thresholds bench finds each trip point by a
-search on held levels, with one strobe a trial (design notes, benches). That CI took 28 minutes on 8 cores (187
-CPU-minutes), with nothing else running on the machine: 19 arbiter runs of 3.3 to 14.1 minutes each (the longest is
-the slow 1.30 V run at reltol 1e-4) and 33 thresholds runs of 1 to 2 minutes. The CI of a33de4a, whose arbiter
-figures are the same, took 26 minutes. The power bench still stops, so the
-two power rows are pending.
+The three threshold rows over 30 samples at tt did not pass in that CI: one sample (seed 27) had one search
+trial stop with "Timestep too small" before its strobe, so that run gave no figure and signoff failed the rows, and
+the verdict was SIGNOFF FAIL. The other 29 samples give, read from their run logs, a sigma of 0.67, 0.60 and 0.40%
+and a mean ± 3 sigma of -1.74 to 2.29, -1.26 to 2.32 and -0.88 to 1.51% (low, mid, high), inside ±8%. The stop comes
+from ngspice's charge tolerance on the StrongARM's nodes, and the same deck at chgtol 1e-16 ran every trial (design
+notes, comparator). Commit b38eecf sets that in the thresholds bench. A whole `.ci/run` of it has not been made;
+`signoff sim signoff/bukvos.toml thresholds --corner tt` of it ran all 31 runs with no decision fault: over 30
+samples the sigma is 0.66, 0.59 and 0.39% and the mean ± 3 sigma -1.70 to 2.26, -1.25 to 2.28 and -0.85 to 1.51%,
+met, with nominal +0.37, +0.59 and +0.36%.
+
+Every arbiter run gives the right code. The arbiter bench clock is a PULSE source with real 20 ns edges, so ngspice
+meets each edge at a breakpoint (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid
+rises, and only the three runs that hold the boosted gate keep reltol 1e-4; the others run at 1e-3 with chgtol
+1e-15, which keeps the StrongARM's decisions honest in long steps (design notes, comparator). That CI took 47 minutes on 8 cores (265 CPU-minutes), against the aim of 30, with up to two processes of other
+work beside it for its first 17 minutes. Its longest runs were the slow arbiter runs (12 to 16 minutes each), whose
+cost grew with the charge tolerance at 1e-15 and the extracted core. The CI time stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
-(`make plots`), both from the CI run of commit a33de4a at tt (schematic), whose transfer and arbiter benches are
-those of d44dfdf. The decision plot is the arbiter run at
-0.870 V: code 2 after 1.553 periods, with the run ending one clock after valid. The band on vs_out during tracking is
+(`make plots RUNS=...`), both from the CI run of commit f64a26b at tt, with the sampler extracted. The decision
+plot is the arbiter run at 0.870 V: code 2 after 1.553 periods, with the run ending one clock after valid. vs_out
+rests at the zero tap, 0.1 V, until the release. The band on vs_out during tracking is
 comparator 3's kickback at each strobe.
 
 ![one decision](doc/decision_tt.png)
 
 ![transfer](doc/transfer_tt.png)
+
+The drawn sampler core (layout/sampler.tcl, picture by `make layout-plot`):
+
+![sampler layout](doc/sampler_layout.png)
 
 ## Running it
 

@@ -2,8 +2,8 @@
 
 Bukvos samples 2·V_OC of a full-bridge-rectified piezoelectric harvester and picks the step-up ratio of the chip's
 switched-capacitor converter. A decision takes at most two excitation periods at 200 Hz and draws on the core rail
-only. This first cut is simulated as schematics with estimated wire loads. Nothing is drawn yet, so no figure here
-comes from an extracted layout, and none comes from the model, which is not built yet.
+only. The sampler core is drawn (doc/sampler_layout.png) and simulated as its extracted netlist. Every other block
+is simulated as a schematic with estimated wire loads. No figure here comes from the model, which is not built yet.
 
 ## Operation
 
@@ -11,13 +11,16 @@ On a rising `start` the sequencer enables the bias, buffer and ladder and waits 
 the harvester current. It then raises `rect_off`, so the rectifier stops flipping Cp, and grounds both electrodes:
 pzp through a 200 um switch with a fast gate, pzn through a 30 um switch with a slow one. Cp's discharge current
 therefore returns through a switch that is already fully on, and pzp stayed within 38 mV of ground at tt, 29 mV at
-slow and 50 mV at fast while pzn fell from the rectified level (arbiter runs in the CI of this commit, schematic). Five clocks in, vs is reset, and at clock 6 the sampling switch closes on the grounded
-pzp, so the hold node vh is reset too.
+slow and 50 mV at fast while pzn fell from the rectified level (arbiter runs in CI). Five clocks in, vs is reset to
+the ladder's zero tap (V_REF/6, 0.1 V), and at clock 6 the sampling switch closes on the grounded pzp, so the hold
+node vh is reset too.
 
 At the upward zero crossing the raw `ip_pos` releases pzp and vs together, while vh is still at 0 V, and pzp swings
-freely from 0 V to 2·V_OC over half a period. The bootstrapped switch tracks it with a constant gate drive of about
-0.97·vdd and opens at the downward crossing, which is the peak. The divider holds V_S = 2·V_OC / 4, the buffer copies
-it to `vs_out`, and after four clocks of settling one strobe of the three comparators gives the code. `valid` rises
+freely from 0 V to 2·V_OC over half a period. The bootstrapped switch tracks it with a gate drive of about 0.9·vdd
+and opens at the downward crossing, which is the peak. The divider holds V_S = V_REF/6 + 2·V_OC/4, the buffer copies
+it to `vs_out`, and after four clocks of settling one strobe of the three comparators gives the code. The reset
+level keeps the buffer inside its input range from the first moment of tracking, and the threshold taps sit on the
+same ladder, 9 units up, so V_REF/6 cancels in the decision. An ADC that reads `vs_out` must subtract V_REF/6. `valid` rises
 with the code, the rectifier runs again, and `vs_out` stays driven for 32 more clocks.
 
 If 2·V_OC passes 1.42 V during tracking, comparator 3 (on the overrange tap) trips, the switch opens within three
@@ -32,7 +35,7 @@ and both electrodes stay grounded until the next negative half-period.
 | vss | ground | 0 V | |
 | pzp, pzn | analog | -0.1 to 3.2 V | harvester electrodes, also wired to the rectifier |
 | vref | analog in | 0.600 V | reference from the chip, 10 kOhm source in benches |
-| vs_out | analog out | 0.05 to 0.36 V | buffered V_S, load up to 0.5 pF, held 32 clocks after valid |
+| vs_out | analog out | 0.10 to 0.43 V | buffered V_S = V_REF/6 + 2·V_OC/4, load up to 0.5 pF, held 32 clocks after valid |
 | clk | in | 32.768 kHz | always running |
 | rst_n | in | | asynchronous reset; vcr, valid and over go to 0 |
 | en | in | | low switches the sequencer's supply off; vcr, valid and over are retained |
@@ -54,66 +57,85 @@ The thresholds are the geometric means of the ideal points 0.435, 0.652, 0.870 a
 
 ## Characteristics
 
-Every figure below is from a schematic simulation in ngspice with the kit's models, with estimated wire loads and
-no extraction. "CI" means the `signoff run signoff/bukvos.toml` of this commit, whose rows are listed in the README.
+Figures come from ngspice with the kit's models. The sampler is its extracted layout (Magic, capacitance only) in
+every bench that holds it, and every other block is a schematic with estimated wire loads. "CI" means the
+`signoff run signoff/bukvos.toml` in the `.ci/run` of commit f64a26b on a clean clone, whose rows the README lists.
 A bench named alone means `signoff sim signoff/bukvos.toml BENCH --corner C`, run once at each corner while
-designing. The buffer, bias and ladder runs predate the comparator's output latch change, which leaves its inputs
-as they were. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V,
-70 C, passives bcs).
+designing. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V, 70 C, passives bcs).
 
 | parameter | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| slope of V_S against 2·V_OC, error from 1/4 | -0.45% | -0.45% | -0.52% | ±1.5% | transfer, 9 levels from 0.26 to 1.30 V |
-| largest deviation from the best-fit line | 0.003% FS | 0.001% FS | 0.031% FS | 0.5% FS | transfer |
-| offset of held V_S (buffer dead zone, see design notes) | -3.0 mV | -1.9 mV | -6.6 mV | | transfer |
-| hold droop over 1 ms, referred to 2·V_OC, pzp at -0.1 V | | | 1.96 mV | 20 mV | droop |
-| buffer phase margin, 3 comparators and 0.5 pF | 73.7° | 81.4° | 63.9° | 45° | ota |
-| buffer supply current | 85 nA | 61 nA | 137 nA | 250 nA budget | ota |
-| buffer error at 0.1 / 0.36 V | 0.07 / 0.02 mV | 0.14 / 0.10 mV | -0.05 / -0.15 mV | 1 mV | ota |
-| buffer settling to 0.1%, 0.1 to 0.36 V step | 35 us | 47 us | 33 us | 122 us (4 clocks) | ota |
-| bias current | 35.5 nA | 25.1 nA | 58.9 nA | 50 nA budget | bias |
-| bias start-up from supply ramp or enable | 5.6 us | 8.7 us | 3.2 us | 500 us | bias |
-| bias off current | 0.07 nA | 0.03 nA | 0.37 nA | 1 nA | bias |
-| comparator decision at 1 mV overdrive | 0.12 us | 0.18 us | 0.13 us | 2 us at slow | comparator |
+| slope of V_S against 2·V_OC, error from 1/4 | -0.309% | -0.304% | -0.344% | ±1.5% | transfer in CI, extracted, 9 levels from 0.26 to 1.30 V |
+| largest deviation from the best-fit line | 0.0003% FS | 0.005% FS | 0.0007% FS | 0.5% FS | transfer in CI, extracted |
+| held V_S at 2·V_OC = 0, from the fit | 99.66 mV | 99.78 mV | 99.66 mV | zero tap, V_REF/6 | transfer in CI, extracted |
+| boost voltage 1 us before the peak, lowest over the levels | 1.076 V | 0.967 V | 1.160 V | | transfer in CI, extracted, switch closed 2.3 ms before the release |
+| hold droop over 1 ms, referred to 2·V_OC, pzp at -0.1 V | | | 1.60 mV | 20 mV | droop in CI, extracted |
+| buffer phase margin, 3 comparators and 0.5 pF | 73.0° | 80.8° | 63.1° | 45° | ota in CI |
+| buffer supply current | 85 nA | 61 nA | 137 nA | 250 nA budget | ota in CI |
+| buffer error at 0.1 / 0.425 V | 0.07 / 0.01 mV | 0.14 / 0.10 mV | -0.05 / -0.16 mV | 1 mV | ota in CI |
+| buffer settling to 0.1%, 0.1 to 0.425 V step | 38 us | 50 us | 35 us | 122 us (4 clocks) | ota in CI |
+| bias current | 35.5 nA | 25.1 nA | 58.9 nA | 50 nA budget | bias in CI |
+| bias start-up from supply ramp or enable | 5.6 us | 8.7 us | 3.2 us | 500 us | bias in CI |
+| bias off current | 0.07 nA | 0.03 nA | 0.37 nA | 1 nA | bias in CI |
+| port switch: pzn from the 3.2 V clamp to 0.1 V | 1.56 clocks | 3.31 clocks | 1.00 clocks | 4 clocks | port_switch in CI |
+| port switch: lowest electrode voltage | -38 mV | -29 mV | -50 mV | -0.1 V | port_switch in CI |
+| comparator decision at 1 mV overdrive | 0.080 us | 0.131 us | 0.070 us | 2 us at slow | comparator |
 | comparator kickback on a tap one clock later | 0.032 mV | 0.034 mV | 0.015 mV | 0.5 mV | comparator |
-| comparator supply at 32 kHz clocking | 13.5 nA | 10.1 nA | 29.4 nA | | comparator |
-| comparator wrong-level output glitches | 0 | 0 | 0 | 0 | comparator |
-| ladder taps (12, 17, 24, 32 units) | 0.13315, 0.18861, 0.26626, 0.35499 V | | | 0.1333, 0.1889, 0.2667, 0.3556 V | ladder |
+| comparator supply at 32 kHz clocking | 12.2 nA | 8.8 nA | 28.0 nA | | comparator |
+| comparator wrong decisions, glitches, idle wrong decisions | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | comparator |
+| ladder taps (9, 21, 26, 33, 41 units) at tt | 0.09986, 0.23297, 0.28843, 0.36608, 0.45482 V | | | 0.1000, 0.2333, 0.2889, 0.3667, 0.4556 V | ladder |
 | ladder current from vref | 97.8 nA | 73.6 nA | 143.9 nA | 100 nA budget | ladder |
 | logic_power current with en low | 0.065 nA | 0.0076 nA | 0.72 nA | 15 nA budget | logic_power |
-| vdd_logic ramp after en rises | 22 ns | 45 ns | 13 ns | | logic_power |
 
 Offset sigma of the comparator was 0.68 mV over 10 mismatch samples at tt (`signoff sim signoff/bukvos.toml
 comparator --corner tt --samples 10`, before the output latch change, with the same input pair), and of the buffer
 0.66 mV over 100 seeds at tt in a deck outside the project. Neither has a row of its own.
 
-Thresholds, referred to 2·V_OC (thresholds bench in the CI of commit d44dfdf, schematic, search on held levels to
-0.1%):
+## Threshold budget
 
-| threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | limit |
-|---|---|---|---|---|---|---|
-| low | 0.533 V | +2.64% | +1.75% | +5.53% | -0.04 to 5.41% | ±8% |
-| mid | 0.753 V | +2.21% | +1.65% | +4.27% | 0.56 to 3.81% | ±8% |
-| high | 1.065 V | +1.57% | +1.10% | +2.94% | 0.39 to 2.81% | ±8% |
+Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). The nominal columns come from
+the CI of commit f64a26b, and the 30-sample columns from `signoff sim signoff/bukvos.toml thresholds --corner tt` of
+commit b38eecf, whose thresholds bench runs at chgtol 1e-16 (README).
 
-Every nominal error is positive: at the nominal trip points V_S sits 3.6 to 4.2 mV below 2·V_OC/4 at tt, 2.3 to
-3.0 mV at slow and 7.5 to 8.1 mV at fast, from the buffer's dead zone near 0 V, the slope and the tap drop (read
-from the same runs' trial lines; design notes). Over the 30 samples at tt the held V_S offset has a sigma of 0.82 mV
-and each comparator trips 0.66 to 0.94 mV (sigma) from its tap, which together predict 0.94, 0.56 and 0.47%
-against the 0.91, 0.54 and 0.40% measured. The buffer's input gate current prints as 1e-7 pA, because the
-kit's hv MOS model has no gate tunnelling. The whole-decision figures at each amplitude and corner are in the
-README's table.
+| threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | sigma | limit |
+|---|---|---|---|---|---|---|---|
+| low | 0.533 V | +0.37% | +0.28% | +0.42% | -1.70 to 2.26% | 0.66% | ±8% |
+| mid | 0.753 V | +0.59% | +0.47% | +0.63% | -1.25 to 2.28% | 0.59% | ±8% |
+| high | 1.065 V | +0.36% | +0.28% | +0.32% | -0.85 to 1.51% | 0.39% | ±8% |
+
+The systematic error at every corner is under +0.7%, against about +5.5% at fast before vs was reset to the zero
+tap. It comes mostly from the slope, -0.30 to -0.34% on the extracted core, which makes V_S read low and every trip
+point high by that much, and from the tap rounding and the held V_S's small offset below the zero tap (0.2 to 0.3 mV
+on the transfer bench). Mismatch sets the spread: 3 sigma is 2.0% of 2·V_OC at the low threshold, where 1% is
+1.33 mV at V_S, so the sigma there is about 0.9 mV at V_S. That is the buffer's offset (0.66 mV sigma in a deck
+outside the project) and a comparator's (0.68 mV, 10 samples, before the output latch change) together, with the
+ladder's 0.11 mV. The worst mean ± 3 sigma, 2.28% at the mid threshold, leaves 5.7% of the 8%.
+
+## Current budget
+
+| block | tt | fast | source |
+|---|---|---|---|
+| buffer | 85 nA | 137 nA | ota in CI |
+| ladder (from vref) | 98 nA | 144 nA | ladder |
+| bias | 35.5 nA | 58.9 nA | bias in CI |
+| comparators, three at 32 kHz | 37 nA | 84 nA | comparator, three times one |
+| logic_power, en low | 0.065 nA | 0.72 nA | logic_power in CI |
+
+The analog blocks alone take about 255 nA at tt against the 1000 nA of the active row. The sequencer's own current
+is not measured, because the power run with its synthesised cells on transistors stops (R19), so the active and
+powered-down rows have no figure. The ladder draws 144 nA at fast against the 100 nA planned, because rhigh is 25%
+low at bcs and falls further at 70 C.
 
 ## Blocks
 
 | block | file | first cut |
 |---|---|---|
-| sampler | spice/sampler.sp | hv NMOS switch 0.4/2 um, boost cap of one 500 fF unit, C_H 4, C_A 1, C_B 3 units with 4 dummies, vs reset by a T switch whose middle node follows vs_out |
+| sampler | spice/sampler.sp, layout/sampler.tcl | hv NMOS switch 0.4/2 um, boost cap of one 500 fF unit, C_H 4, C_A 1, C_B 3 units common-centroid in a 5 by 6 array with 21 dummies, vs reset to the zero tap by a T switch whose middle node follows vs_out; drawn, 22,500 um² |
 | port_switch | spice/port_switch.sp | hv NMOS 200 um (pzp) and 30 um (pzn), kit buffers on vdd, gates through 10 kOhm and 300 kOhm |
 | ota | spice/ota.sp | two-stage Miller, hv PMOS pair (90/3 um) on its own n-well tied to the tail, thin-oxide cascodes following the input |
 | bias | spice/bias.sp | weak-inversion beta multiplier with an rhigh resistor, start-up capacitor, hv foot switch |
-| ladder | spice/ladder.sp | 54 rhigh units of 2 by 160 um, 2 pF on each tap, transmission-gate mux for comparator 3 |
-| comparator | spice/comparator.sp | PMOS-input StrongARM behind 200 fF sampled inputs, NAND output latch, hv gates |
+| ladder | spice/ladder.sp | 54 rhigh units of 2 by 160 um, zero tap 9, threshold taps 21, 26, 33, overrange tap 41, 2 pF on each tap, transmission-gate mux for comparator 3 |
+| comparator | spice/comparator.sp | PMOS-input StrongARM behind 200 fF sampled inputs, NAND output latch set through hv inverters |
 | logic_power | spice/logic_power.sp | hv PMOS header, hv clamps on every sequencer output, hv retention latches cleared by rst_n only |
 | sequencer | rtl/sequencer.sv | about 200 kit cells after synthesis, on vdd_logic |
 
@@ -139,7 +161,7 @@ divides it capacitively and compares it against a reference with a 3-level ADC, 
 
 ## Known limits of this cut
 
-What is not built or not met stands in signoff/pending, which CI prints. In short: the drawn and extracted sampler
-core, the real-number model, the logic bench and flow, the planted faults, an in-IP zero-current detector that works
-while the rectifier is open, and the power figures, because the power run with the synthesised sequencer on
-transistors stops, a fault still to mend.
+What is not built or not met stands in signoff/pending, which CI prints. In short: the real-number model, the logic
+bench and flow, a planted logic fault, an in-IP zero-current detector that works while the rectifier is open, the
+power figures (the power run with the synthesised sequencer on transistors stops, a fault still to mend), a rerun of
+the crossed corners, and a whole CI within 30 minutes.

@@ -13,13 +13,26 @@ runs at the corner named.
   capacitor had no charge and the gate stayed at 0.3 V. Every bench now starts with at least 20 us of hold before
   the first track phase, as the sequencer gives in RESET.
 
-- **The buffer's dead zone costs an offset.** vs starts each track phase at 0 V, below the buffer's 50 mV input
-  floor, where the buffer output rests near 20 mV and its hv input pair's gate capacitance (about 1 pF) is no longer
-  bootstrapped by the tail. vs lags vh/4 until the buffer comes into range, and the held V_S is low by a constant
-  1.9 mV (slow), 3.0 mV (typical) and 6.6 mV (fast) in the transfer bench. The slope and linearity are not
-  affected, but at fast the offset moves the low threshold by about +5% of 2·V_OC. Not fixed yet. The two cures
-  are a buffer whose input works down to 0 V, or a vs reset level inside the buffer's range with the ladder taps
-  moved by the same amount.
+- **The buffer's dead zone cost an offset.** vs started each track phase at 0 V, below the buffer's input floor,
+  where the loop is out of regulation and the input pair's tail no longer sits one Vsg above the input. A DC sweep of
+  the loaded follower (schematic, one-off deck) puts that floor at 20 to 40 mV at tt and slow and near 50 mV at
+  fast, where Vsg moves by 20 mV between 0 and 60 mV of input, and the top of the range at about 0.46 V at slow
+  (0.1 mV of error at 0.44 V). The pair's 1 pF of gate capacitance then took charge from vs until the buffer came
+  into range, and the held V_S was low by 1.9 mV (slow), 3.0 mV (typical) and 6.6 mV (fast), which moved the low
+  threshold by +5.5% at fast. vs now resets to the ladder's tap 9 (V_REF/6, 0.1 V) through the same T switch, so
+  the buffer is balanced when vs is released, and every threshold tap moves up by the same 9 units (taps 21, 26,
+  33 and 41). V_S spans 0.1 to 0.43 V. The held V_S now sits 0.24 mV (tt), 0.15 mV (slow) and 0.30 mV (fast)
+  below the zero tap plus 2·V_OC/4 at the transfer bench's offset, and the nominal threshold errors fell from
+  +5.5/+4.3/+2.9% to +0.57/+0.77/+0.44% at fast (`signoff sim signoff/bukvos.toml transfer` and `thresholds`,
+  each corner, schematic). The ADC that reads vs_out must subtract V_REF/6.
+- **The boost capacitor leaked at fast with the sequencer's timing.** The sequencer closes the sampling switch at
+  clock 6 of RESET, up to 2.3 ms before the release, so the boost capacitor holds for up to 4.8 ms. The transfer
+  bench now closes the switch 2.3 ms before the release and prints the boost voltage 1 us before the peak. With
+  0.45 um hv devices on the gate node it was 1.141 V at fast for 1.30 V (0.865 vdd, against 1.19 V at 0.26 V),
+  because Mgate_off leaked 15 pA and Mcharge_top 5.5 pA at the peak (DC operating point at fast, 70 C, gate at
+  2.44 V). At tt the boost fell only from 1.156 to 1.137 V over the range, which is the share of the gate's
+  fixed capacitance. Both devices now have L = 1 um (1.3 and 1.1 pA), and the boost at the peak is at least
+  1.200 V at fast (0.91 vdd). Slope and deviation moved by less than 0.01% at every corner.
 
 ## Port switches
 
@@ -35,6 +48,13 @@ runs at the corner named.
   discharged Cp through pzp's wide switch against pzn's narrow one, driving pzn to -0.68 V (arbiter, 0.87 V,
   start 10 clocks before an upward crossing). The sequencer now holds rst_p with gnd_n from an abort until the
   next RESET, so Cp stays shorted.
+
+- **Grounding pzp first drives pzn below ground when pzp is high.** benches/port_switch.sp grounds a Cp flipped to
+  the 3.2 V clamp. With pzn high (the state after the flip in a negative half-period, when RESET starts) pzn is
+  below 0.1 V within 3.3 clocks at slow and no electrode goes below -50 mV at fast. With pzp high the wide switch
+  empties pzp within nanoseconds while pzn's switch is still off, and Cp drags pzn to -2.3 V at fast (the same
+  bench with the electrodes swapped, one run). The sequence never grounds Cp with pzp high: RESET starts only after
+  ip_pos has been low for 3 clocks, after the flip, and an aborted RESET keeps rst_p with gnd_n until the next one.
 
 ## Buffer and bias
 
@@ -62,22 +82,69 @@ runs at the corner named.
   landed on unequal source impedances: -1.3 mV offset with 10 kOhm on inp, -5.7 mV with 200 kOhm and 0.5 pF, and
   the tap jumping by 50 mV a clock. The inputs are now sampled on 200 fF hold caps with phases from a delayed clock.
 - **Output buffer shoot-through.** The winning output rose through the next gate's threshold at microamp rates and
-  drew 12 uA. Each output now has a pull-up gated by its own buffer.
+  drew 12 uA. Each output then got a pull-up gated by its own buffer. The pull-ups went with the first output latch
+  change below, as the StrongARM's PMOS pair already takes the winner to within 45 mV of vdd.
 - **Kit-cell leakage.** sg13g2_dlygate4sd3_1 alone leaked 8.7 nA at fast and 70 C, and the kit's inv, nand and nor
   0.4 to 2.8 nA each. Longer thin-oxide NMOS leak more, not less (L = 0.5 um leaks ten times L = 0.13 um). The
   comparator's gates are now its own, on hv devices, for 0.45 nA idle.
 - **Offset sigma of 1.03 mV** with a 16 um² pair and 0.5 to 1 um² latch devices. It is 0.68 mV with 24 um² and 2 um².
 - **Ladder current at fast is 144 nA** against the 100 nA budget, as rhigh is 25% low at bcs and falls further at
   70 C. The budget is not a row. It stands as a note in the datasheet.
-- **A wrong-level output glitch.** In the thresholds bench the comparator's output rose to vdd for about 70 ns at
-  the start of some evaluations with 13 mV of input against it, before falling to the right level. A bench that
-  took the first edge read thresholds 5 to 8% low. The output latch's nodes held 1 to 2 fC, below ngspice's
-  charge tolerance, so a long step could flip the latch unseen, and the latch was set from plain inverters that a
-  common-mode rise of both StrongARM nodes could trip. The latch is now set and cleared only when one node is above
-  about 0.6 V and the other below about 0.45 V (hv NAND and low-threshold hv inverter), with 20 fF on each latch
-  node, and the pull-ups, which could fight each other in a common-mode rise, are gone. The comparator bench counts
-  such glitches and finds none at any corner. The thresholds bench still reads each comparator through a kit
-  flip-flop 5 us into the strobe, as the sequencer does.
+- **A wrong-level output glitch.** In the thresholds bench the comparator's output rose to vdd for about 70 ns at the
+  start of some evaluations with 13 mV of input against it, before falling to the right level. A bench that took the
+  first edge read thresholds 5 to 8% low. The pull-ups, which could fight each other in a common-mode rise, were
+  removed. The output latch also got 20 fF of cap_cmim on each node and skewed set gates (a high-threshold NAND and a
+  low-threshold inverter), because its 1 to 2 fC of node charge was thought to let a long step flip it. Those two
+  changes did not address the fault and are gone again (next two items).
+- **Long steps skipped the StrongARM's regeneration.** ngspice's truncation test allows each charge an error of
+  reltol times the larger of the charge and chgtol (10 fC by default), so it does not follow the few fC on the
+  StrongARM's outputs and on the output latch. A step can then run through the whole regeneration, and the implicit
+  integration can damp the growing difference instead of following it. We showed this on a deck of one comparator
+  (outside the project, schematic) strobed four times: twice with 3 ms of idle between, then twice more with the
+  input reversed, at a 100 us maximum step. Each corner ran inputs of 0.2 and 0.133 V at 13, 1 and 0.1 mV, with the
+  output latch both as it was with its 20 fF and as it is now, which makes 36 runs for each reltol and setting. At
+  reltol 1e-3 with the default chgtol only 12 of the 36 were right, and only one of them below 13 mV. At tt with 1 mV
+  both StrongARM nodes sat at 0.24 V through the whole 15 us evaluation, and at slow with 1 mV held the output fell
+  on the second strobe with its input unchanged. Two runs stopped with "Timestep too small" on a strobe edge after a
+  long step (trouble node clk), like the stops met earlier in the thresholds bench. At reltol 1e-4 all 36 were right.
+  With chgtol = 1e-16 all 36 were right at each reltol and none stopped, at 2.4 times the time points of the default,
+  while 1e-15 at reltol 1e-3 still lost a 0.1 mV decision at slow. The output latch never changed between strobes or
+  disagreed with the StrongARM in any run, with or without its 20 fF. This is a simulator setting. The comparator bench
+  sets chgtol = 1e-16, and the arbiter runs that go at reltol 1e-3 set 1e-15, which kept every decision of 1 mV or
+  more right; the arbiter's comparators see at least 22 mV at the strobe that sets the code (the amplitudes 12% off
+  the middle threshold). The thresholds bench, at reltol 1e-4, also sets 1e-16: in the CI of
+  f64a26b, which ran it at the default, one of the 30 samples at tt (seed 27) had one trial of the high threshold,
+  1.4 mV from the tap, stop with "Timestep too small" at 2.72 ms (trouble node pzp) before its strobe, so the
+  search reported a decision fault and the run gave no figure. The same deck at 1e-16 ran every trial to its stop
+  and agreed in each (both run again from that CI's run folder). The other benches at reltol 1e-4 keep the
+  default. The comparator bench keeps the
+  case as idle_wrong_decisions (four strobes 1 ms apart at reltol 1e-3 and a 100 us maximum step, with 1 mV of
+  input). A copy of the bench cut down to that pass counts 5 wrong levels at tt with the default chgtol and none with
+  the setting.
+- **What chgtol = 1e-16 costs.** With the setting, the comparator bench (`signoff sim signoff/bukvos.toml
+  comparator`) counts no glitches and no wrong decisions at tt, slow and fast. The thresholds bench at tt (31 runs)
+  stopped in none, the output latch agreed with the StrongARM in every trial, and the nominal errors are +2.64, +2.21
+  and +1.57% (low, mid, high) as before. Over the 30 samples the sigma is 0.90, 0.62 and 0.45%. The comparator has
+  fewer devices now, so every later mismatch draw differs from the earlier 30. One arbiter run (tt, 0.870 V, start
+  one clock after an upward crossing, reltol 1e-3) returned code 2 after 1.553 periods with vs_out at 213.55 mV, as
+  at the default, and vcr, valid and over stayed below 1 mV until the code was loaded. Its boosted gate peaked at
+  2.046 V, against 2.012 V at the default chgtol, so at this setting reltol 1e-3 no longer steps over the overshoot
+  that reads 2.042 V at 1e-4 (whole-circuit runs). The cost is CPU time wherever steps are long. The arbiter run took
+  653 s against 343 s at the default, the first thresholds sample 175 s against 92 s (124 s at 1e-15), and the 31
+  thresholds runs 72 CPU-minutes. The comparator bench, whose steps are at most 5 ns outside its idle pass, grew by
+  about 6%. The thresholds bench runs at reltol 1e-4, where the default chgtol was already right in every run above,
+  so the cost there buys no accuracy that we could show. That cost is why the setting is not global: at 1e-16 in every bench a whole CI
+  would take about 1.9 times as long on the arbiter and thresholds runs, well past 30 minutes.
+- **Output latch sizing.** The latch is a NAND pair, set and cleared through plain hv inverters on the StrongARM
+  nodes. It needs no skewed gates. The NMOS pair holds the two nodes together at most 0.27 V (slow, 0.36 V input,
+  0.1 mV), 0.23 V at tt and 0.17 V at fast, over inputs of 0.1 to 0.4 V and 0.1 to 100 mV either way, while the
+  inverters switch at 0.57, 0.62 and 0.66 V (slow, tt, fast). A common-mode rise therefore cannot set or clear the
+  latch. The output drives the sequencer's gates on cmp_high (sg13g2_nand3_1, sg13g2_and2_1 and sg13g2_xor2_1, 11 fF
+  by the kit's Liberty) and about 4 fF of wire. With that load it moves 131 ns after the strobe at slow, 77 ns at tt
+  and 66 ns at fast with 13 mV of input, against 2 us, so minimum hv devices do. No capacitor is needed on either
+  node. At fast and 70 C the load's gate tunnelling, drawn through the latch's PMOS while the output is high, is
+  0.32 nA with the logic rail up and 0.70 nA with it at 0 V (powered down), against 0.02 nA for the latch's own hv
+  devices. These figures come from decks outside the project (schematic, reltol 1e-4, chgtol 1e-16).
 - **Comparator evaluations stop ngspice.** In the thresholds bench ngspice stops with "Timestep too small" right after
   a strobe in about half of the runs (tt nominal at 4.606 ms, 0.45 us after a strobe, trouble node capture_mid).
   The comparator is not the cause. A trace of the device evaluations showed that a kit flip-flop capturing a slowly
@@ -105,8 +172,13 @@ runs at the corner named.
   a breakpoint falls every 0.2 ns of each edge, trtol = 1 and KLU) ran through the powered-down millisecond and
   stopped at the upward crossing at 1.95 ms, trouble node clk, with the sequencer not yet started; the same deck with
   breakpoints every 2 ns through the ip_pos edges was still running when stopped. The thresholds bench's stops, a
-  kit flop diverging in Newton within a long step, are the likeliest kind of cause, but it is not shown here. This
-  is a failure still to mend (R15, R19), so the power rows have no figure.
+  kit flop diverging in Newton within a long step, are the likeliest kind of cause, but it is not shown here. A second trial
+  (outside the project, power bench with a PULSE clock of 0.5 ns edges through 1 kOhm, a kit sg13g2_buf_4 at the
+  synthesised netlist's clock input so that one cell rather than every flop sees the pin's edge, KLU, chgtol = 1e-15
+  for the kit flops' 1 to 5 fC nodes, and a stop one clock after valid) stopped at 1.20 ms at tt after 12
+  CPU-minutes and at 2.10 ms at fast after 30 CPU-minutes, again on a clock edge (trouble node clk, step 1.25e-17 s).
+  Neither reached the decision, and at that rate a whole decision would cost more CPU time than the 30-minute CI
+  holds. This is a failure still to mend (R15, R19), so the power rows have no figure.
 - **Slow clock edges droop vdd_logic.** With a 200 ns clock edge the 45 flops' clock inverters drew 41 uA through
   the header, and vdd_logic fell from 1.2 to 0.91 V. The RTL view now takes clk through a kit buffer, and the
   synthesised view needs a clock input cell and more decoupling before the power bench can be trusted.
@@ -137,6 +209,23 @@ runs at the corner named.
   0.82 mV over the samples, and each comparator trips 0.66 to 0.94 mV (sigma) from its tap; together they predict
   0.94, 0.56 and 0.47%. Every nominal error is positive because of that V_S offset (the buffer's dead zone of R16,
   the slope and the tap drop).
+
+- **The buffer bench's operating point failed at slow.** With the comparator loads on the moved taps (0.23 to 0.37 V)
+  and the input at 0.2 V or above, Newton, gmin stepping and source stepping all failed at slow, and ngspice then
+  took a transient operating point in which the loop break (1 GH) and the bias start-up had not settled: the bench
+  printed 16 dB of loop gain and 7 nA of gate current. The comparators' idle tail nodes are set only by leakage.
+  This is a solver fault, not a circuit one: the same operating point converges at 0.15 V, and the DC sweep and the
+  transient of the same deck find the right state. benches/ota.sp now sets rshunt = 1e14, which conditions those
+  nodes (74.9 dB and 80.8 degrees at slow, 0.1 mV of follower error as before), and its gate current figure
+  includes the shunts' few fA, so it reads 0.013 pA where the kit's model has no gate current at all.
+- **The ladder bench started from a transient operating point at ss and 0 C.** With the ladder disabled, the string
+  floats at vref behind an off foot switch, and Newton, gmin and source stepping failed there (crossings run
+  ss_cold_low). The start then left the high tap part-way down, and the settling measure, which looked for a fall
+  through the final level, found nothing. benches/ladder.sp sets rshunt = 1e13 (1e14 still failed), about 4 pA in
+  all against 92 nA, and takes settling as the last exit from a 0.1 mV band about each tap's final level.
+- **The transfer bench spent its time on an idle switch.** With the switch closed 2.3 ms before the release, a 2 us
+  maximum step cost 1150 points a level before anything moves. A 10 us maximum step moves the held values by at most
+  12 uV (tt, extracted core, one run of each), the slope by 0.004%, and takes 40% of the time.
 
 ## Whole-circuit runs
 
@@ -171,3 +260,48 @@ d_cosim), each started one clock after an upward crossing.
   3.0 V read the same stress (3.144 against 3.147 V, 3.239 against 3.238 V) and electrode voltage (-38 against -37
   mV) as at 1e-4. One run alone at tt takes 270 s after a flip and 190 s at 3.0 V at 1e-3, and 480 s for the
   standard 1.30 V run at 1e-4.
+
+## Layout
+
+The sampler core is drawn by layout/sampler.tcl (`make layout`, from the kit's Magic generators) and signed off
+on its own in signoff/sampler.toml. C_A sits at the centre of a 3 by 4 core. Counting units as (column, row) from
+C_A, the C_B units are at (-1, 0), (0, -1) and (1, 1), the C_H units at (-1, 1), (0, 1), (1, 0) and (0, -2) and
+the boost unit at (-1, -2), so C_A, C_B and C_H share one centroid. Three dummies fill the core and 18 more ring
+it. vs runs on top plates and TopMetal1 only, and leaves between two ring dummies to the reset switch on the far
+side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`.
+
+- **A narrow device's poly contact broke M1.b.** With the kit's default gate_to_polycont, the generator put the
+  gate contact of every W = 0.3 um device 0.168 um from its diffusion contacts, and its own via landings were
+  below the Metal1 and Metal2 minimum areas. The script calls the generator without vias and with
+  gate_to_polycont = 0.32 um below W = 0.35 um.
+- **The first wiring missed every gate contact.** With only the lower poly contact, the generator centres the
+  poly, so the channel sits (gate_to_polycont - 0.03)/2 above the cell's origin. LVS found each gate on a net of
+  its own. The script now finds the pads with that offset.
+- **Two rules at joins.** The vs strap into the corner of a C_B plate left a 0.5 um sliver of TopMetal1 (TM1.a),
+  so it now runs 1.7 um past the corner. The first contact of a substrate tie strip landed 0.14 um from the kit
+  inverter's own tap contact (Cnt.b), so the strip's contacts start clear of the cell.
+- **The bootstrap did not start at slow on the first extracted layout.** The gate and pgate buses ran side by side
+  and extraction put 6.2 fF between them. At slow (ss, 1.08 V, 0 C) the transfer bench of signoff/sampler.toml held
+  vs at its reset level at every amplitude (slope error -99.99%). Once sample rose, Mkick and Mpgate_up fought over
+  pgate, bottom crept up to 0.54 V through both of them and the gate never rose, while tt and fast were fine. In
+  copies of that slow run folder (1.30 V only) in which only this capacitor was changed, 2 fF or less boosted and
+  3 fF or more did not. A vss bus now lies between gate and pgate above and below the row, and pgate stays at the
+  pmos end with its own Metal3 link in the well gap. Extraction gives 0.72 fF, and the same test on the new netlist
+  boosts up to 4 fF and fails at 5 fF. The start-up margin on pgate at slow is therefore a few femtofarads, which
+  the schematic's 1 fF estimate did not show.
+- **vs carries more than its 10 fF budget in the extraction.** Magic gives vs 20.2 fF to vss and 5.9 fF to vh,
+  and only 0.04 fF to mid_rst and reset_middle together, and nothing to gate, top, bottom or the sample lines. A
+  lone unit extracted with the kit's Magic technology (outside signoff) shows 1.8 fF from the top plate's edge to
+  its own bottom plate and 2.5 fF from that edge to the substrate, on top of the perimeter term of the kit's
+  cap_cmim model. The first scales with C_A and C_B and leaves the ratio alone. The second puts about 10 fF from
+  the four vs plates to ground. The lateral coupling of the C_A and C_B plates to the C_H plates beside them
+  (about 4 fF to vh) raises the slope by about as much, so the extracted slope error is smaller than the
+  schematic's (table below).
+- **Magic exits 0 after a script error.** `make layout` removes the GDS first and fails when Magic has not
+  written a new one.
+
+| run | netlist | slope_error_pct | deviation_pct_fs | droop_mv |
+|---|---|---|---|---|
+| `signoff sim signoff/bukvos.toml transfer --corner tt`, `droop --corner fast`, commit d8ffd35 | schematic with wire loads | -0.447 (tt) | 0.00015 (tt) | 1.47 (fast) |
+| the same two runs with the sampler's layout key | sampler extracted, other blocks schematic | -0.305 (tt) | 0.00029 (tt) | 1.59 (fast) |
+| `signoff run signoff/sampler.toml` | sampler extracted, other blocks schematic | -0.305 (tt), -0.299 (slow), -0.338 (fast) | | |
