@@ -192,7 +192,11 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Serious
      - Not made. Two trial benches outside the project (staircase clock edges; then 0.5 ns PULSE edges, a clock
        input buffer, KLU and chgtol 1e-15) reached 1.95 ms at fast, and 1.20 ms at tt and 2.10 ms at fast after 12
-       and 30 CPU-minutes, each stopping on a clock edge (design notes, logic supply and sequencer).
+       and 30 CPU-minutes, each stopping on a clock edge (design notes, logic supply and sequencer). A third
+       attempt reordered the bench so that no supply starts from 0 V and swept integration, tolerances and edges
+       over 16 runs; none passed 0.53 ms. A toy of three kit sg13g2_dfrbpq_1 flops stops the same way at every
+       setting tried, with the slave latch taking its other state inside one step, so the stops start in the kit
+       flop on psp103.osdi in ngspice 45, not in the sequencer's logic. Unmet after three attempts.
      - ``power`` rows ``active_current`` at tt and ``powerdown_current`` at fast, pending.
    * - R20
      - The ladder draws 144 nA at fast against 100 nA planned, and the comparator offset budget is not measured over

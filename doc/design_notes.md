@@ -112,8 +112,8 @@ runs at the corner named.
   disagreed with the StrongARM in any run, with or without its 20 fF. This is a simulator setting. The comparator bench
   sets chgtol = 1e-16, and the arbiter runs that go at reltol 1e-3 set 1e-15, which kept every decision of 1 mV or
   more right; the arbiter's comparators see at least 22 mV at the strobe that sets the code (the amplitudes 12% off
-  the middle threshold). The thresholds bench, at reltol 1e-4, also sets 1e-16: in the CI of
-  f64a26b, which ran it at the default, one of the 30 samples at tt (seed 27) had one trial of the high threshold,
+  the middle threshold). The thresholds bench, at reltol 1e-4, also sets 1e-16: in the whole CI run
+  before this setting, which ran it at the default, one of the 30 samples at tt (seed 27) had one trial of the high threshold,
   1.4 mV from the tap, stop with "Timestep too small" at 2.72 ms (trouble node pzp) before its strobe, so the
   search reported a decision fault and the run gave no figure. The same deck at 1e-16 ran every trial to its stop
   and agreed in each (both run again from that CI's run folder). The other benches at reltol 1e-4 keep the
@@ -179,6 +179,35 @@ runs at the corner named.
   CPU-minutes and at 2.10 ms at fast after 30 CPU-minutes, again on a clock edge (trouble node clk, step 1.25e-17 s).
   Neither reached the decision, and at that rate a whole decision would cost more CPU time than the 30-minute CI
   holds. This is a failure still to mend (R15, R19), so the power rows have no figure.
+- **The kit's flop stops ngspice on its own (third attempt at R19).** All decks below ran outside the project, on
+  ngspice 45 with the kit's psp103.osdi, at tt and 27 C, through the operating point and header that
+  `signoff sim signoff/bukvos.toml power --corner tt` writes.
+  - A toy of three sg13g2_dfrbpq_1 (one toggling through an inverter and a buffer, two static) with a 32.768 kHz
+    PULSE clock of 20 ns edges and an ideal 1.2 V supply stops with "Timestep too small", trouble node x1.net12
+    (the slave latch's NMOS stack), over these settings: gear or trap; reltol 1e-3, 3e-4 or 1e-4; chgtol 1e-15;
+    trtol 1, 40 or 1000; itl4 3, 40 or 1000; gmin 1e-10; rshunt 1e10 or 1e12; cshunt 1e-17 to 1e-15; vntol
+    1e-5 or 1e-4; KLU; a 100 ns or 200 ns maximum step. The stops fall between 60 us and 21 ms. Two settings ran
+    a 10 ms run to its end (trap at reltol 1e-3, and gear at reltol 1e-3 with trtol 40) and stopped at 14.6 and
+    20.6 ms of a 30 ms run. With 1 ns clock edges both ran 30 ms, and trap or gear at reltol 1e-4 stopped at 3.8
+    and 3.5 ms. Two kit inverters in a chain on the 20 ns clock ran
+    30 ms at trap, reltol 1e-3, and at gear, reltol 1e-4.
+  - Just before the stop, within one 0.4 ns step at 0.47 V of a rising clock, with clkneg still at 1.2 V and
+    clkpos at 0 V, the toggling flop's slave latch, its master and the loop through Q all took their other states.
+    No current in the circuit can do that: Newton found the latch's other solution. psp103.va has no $limit, and
+    ngspice's OSDI load evaluates a device at the last iterate, with no predictor from the accepted history, so
+    after a step cut a bistable cell can restart from a far iterate. That is the likeliest cause, but it is not
+    shown here.
+  - The sequencer alone (the synthesised netlist, ideal supply, PULSE inputs) stopped in 29 of 31 runs over the
+    same kind of settings (also rshunt 1e14 and gmin 1e-15), between 60 us and 1.8 ms, always at a flop's output
+    or inside a flop on a clock or input edge. Two ran their 3 ms: trap, reltol 1e-3, vntol 1e-5 or 1e-4, 20 ns
+    edges. At the default settings with 1 ns edges it stopped at 0.90 and 1.78 ms.
+  - The power bench reordered so that no supply starts from 0 V (en high from the operating point with rst_n low,
+    one decision, then en low for the powered-down millisecond), with a PULSE clock of 20 ns or 1 ns edges, through
+    1 kOhm or from ideal sources, at trap or gear, reltol 1e-3 or 1e-4, vntol 1e-5 or 1e-4, chgtol 1e-15 and
+    trtol 40: of 16 runs, 15 stopped between 10 us and 0.53 ms (trouble nodes clk, vref and pzn) and one was
+    stopped by hand at the same point; none reached valid. The furthest, 0.53 ms, is 0.23 ms into the decision.
+  The project's power bench is left as it was, since no variant finished. The kit flop, not the sequencer's
+  logic or the bench, is where every stop starts, so the power rows stay unmet with no figure (signoff/pending).
 - **Slow clock edges droop vdd_logic.** With a 200 ns clock edge the 45 flops' clock inverters drew 41 uA through
   the header, and vdd_logic fell from 1.2 to 0.91 V. The RTL view now takes clk through a kit buffer, and the
   synthesised view needs a clock input cell and more decoupling before the power bench can be trusted.
@@ -302,6 +331,6 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
 
 | run | netlist | slope_error_pct | deviation_pct_fs | droop_mv |
 |---|---|---|---|---|
-| `signoff sim signoff/bukvos.toml transfer --corner tt`, `droop --corner fast`, commit d8ffd35 | schematic with wire loads | -0.447 (tt) | 0.00015 (tt) | 1.47 (fast) |
+| `signoff sim signoff/bukvos.toml transfer --corner tt`, `droop --corner fast`, before the sampler's layout key was set | schematic with wire loads | -0.447 (tt) | 0.00015 (tt) | 1.47 (fast) |
 | the same two runs with the sampler's layout key | sampler extracted, other blocks schematic | -0.305 (tt) | 0.00029 (tt) | 1.59 (fast) |
 | `signoff run signoff/sampler.toml` | sampler extracted, other blocks schematic | -0.305 (tt), -0.299 (slow), -0.338 (fast) | | |
