@@ -28,7 +28,7 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-The rows below come from the `.ci/run` of commit f64a26b on a clean clone. Its `signoff run signoff/bukvos.toml`
+The rows below come from the `.ci/run` of commit 84d0c13 on a clean clone. Its `signoff run signoff/bukvos.toml`
 simulated the sampler as its extracted layout and every other block as a schematic with estimated wire loads, and
 `signoff run signoff/sampler.toml` judged the drawn core alone (zero DRC errors, LVS match, slope on the extracted
 netlist at every corner, both planted sampler faults caught). Each cell is the worst over the row's runs at that
@@ -40,8 +40,8 @@ reasons.
 | slope error of V_S against 2·V_OC | ±1.5% | -0.309% | -0.304% | -0.344% | extracted | met |
 | deviation from the best-fit line | 0.5% FS | 0.0003% | 0.005% | 0.0007% | extracted | met, stretch 0.25% met |
 | hold droop over 1 ms, referred to input | 20 mV | | | 1.60 mV | extracted | met |
-| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | 29 of 30 samples; see below | | | sampler extracted | failed in this CI, met in a rerun at b38eecf (below) |
-| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.37, +0.59, +0.36% | +0.28, +0.47, +0.28% | +0.42, +0.63, +0.32% | sampler extracted | met |
+| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -1.70 to 2.26, -1.25 to 2.28, -0.85 to 1.51% | | | sampler extracted | met |
+| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.37, +0.59, +0.36% | +0.28, +0.47, +0.38% | +0.42, +0.63, +0.32% | sampler extracted | met |
 | code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | sampler extracted | met |
 | latency, one amplitude per bin | 2 periods | 1.553 at each | | | sampler extracted | met |
 | code, 0.663 and 0.843 V | 0 | 0, 0 | 0, 0 | 0, 0 | sampler extracted | met |
@@ -50,7 +50,7 @@ reasons.
 | device stress at 1.30 and 3.0 V | 3.3 V | 3.145, 3.239 V | 3.153, 3.229 V | 3.129, 3.250 V | sampler extracted | met |
 | start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.142 V, -38 mV | 3.145 V, -28 mV | 3.129 V, -50 mV | sampler extracted | met |
 | port switch: RESET of a Cp flipped to 3.2 V, clocks to 0.1 V and lowest electrode (project rows) | 4 clocks, -0.1 V | 1.56, -38 mV | 3.31, -29 mV | 1.00, -50 mV | schematic | met |
-| active current | 1000 nA | no figure | | | | pending: the power run stops, a fault to mend (R15, R19) |
+| active current | 1000 nA | no figure | | | | pending: unmet after three attempts, the power run stops (R15, R19) |
 | powered-down current | 50 nA | | | no figure | | pending, as above |
 | buffer phase margin | 45° | 73.0° | 80.8° | 63.1° | schematic | met |
 | bias start-up | 500 us | 5.6 us | 8.7 us | 3.2 us | schematic | met |
@@ -60,26 +60,27 @@ reasons.
 | model against transistors | 1% | | | | | pending: model not built |
 | logic bench, flow slack and violations | 0 | | | | | pending: not built |
 
-The three threshold rows over 30 samples at tt did not pass in that CI: one sample (seed 27) had one search
-trial stop with "Timestep too small" before its strobe, so that run gave no figure and signoff failed the rows, and
-the verdict was SIGNOFF FAIL. The other 29 samples give, read from their run logs, a sigma of 0.67, 0.60 and 0.40%
-and a mean ± 3 sigma of -1.74 to 2.29, -1.26 to 2.32 and -0.88 to 1.51% (low, mid, high), inside ±8%. The stop comes
-from ngspice's charge tolerance on the StrongARM's nodes, and the same deck at chgtol 1e-16 ran every trial (design
-notes, comparator). Commit b38eecf sets that in the thresholds bench. A whole `.ci/run` of it has not been made;
-`signoff sim signoff/bukvos.toml thresholds --corner tt` of it ran all 31 runs with no decision fault: over 30
-samples the sigma is 0.66, 0.59 and 0.39% and the mean ± 3 sigma -1.70 to 2.26, -1.25 to 2.28 and -0.85 to 1.51%,
-met, with nominal +0.37, +0.59 and +0.36%.
+Over the 30 samples at tt the thresholds' sigma is 0.66, 0.59 and 0.39% (low, mid, high), read from the run
+logs, and every search trial of every run reached its strobe with the output latch agreeing with the StrongARM.
+
+The power rows have no figure. The power run, with the synthesised sequencer on the kit's cells, stops with
+"Timestep too small" 25 us in. Three attempts, recorded in doc/design_notes.md (logic supply and sequencer),
+trace the stops to the kit's flip-flop on the kit's PSP model in ngspice 45: a toy of three kit flops stops the
+same way at every setting tried. The rows stand in signoff/pending as unmet.
 
 Every arbiter run gives the right code. The arbiter bench clock is a PULSE source with real 20 ns edges, so ngspice
 meets each edge at a breakpoint (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid
 rises, and only the three runs that hold the boosted gate keep reltol 1e-4; the others run at 1e-3 with chgtol
-1e-15, which keeps the StrongARM's decisions honest in long steps (design notes, comparator). That CI took 47 minutes on 8 cores (265 CPU-minutes), against the aim of 30, with up to two processes of other
-work beside it for its first 17 minutes. Its longest runs were the slow arbiter runs (12 to 16 minutes each), whose
-cost grew with the charge tolerance at 1e-15 and the extracted core. The CI time stands in signoff/pending.
+1e-15, which keeps the StrongARM's decisions honest in long steps (design notes, comparator).
+
+That CI took 35 minutes on 8 cores, with no other work on the machine. Its run folders' times (from the deck
+written to the log's last line) add up to 254 minutes, 145 in the 19 arbiter runs and 88 in the 33 thresholds
+runs, so 8 cores need 32 minutes for the runs alone. The longest are the slow arbiter runs, 8.5 to 11.3 minutes
+each. The CI time stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
-(`make plots RUNS=...`), both from the CI run of commit f64a26b at tt, with the sampler extracted. The decision
+(`make plots RUNS=...`), both from the CI run of commit 84d0c13 at tt, with the sampler extracted. The decision
 plot is the arbiter run at 0.870 V: code 2 after 1.553 periods, with the run ending one clock after valid. vs_out
 rests at the zero tap, 0.1 V, until the release. The band on vs_out during tracking is
 comparator 3's kickback at each strobe.

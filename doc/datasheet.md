@@ -59,7 +59,7 @@ The thresholds are the geometric means of the ideal points 0.435, 0.652, 0.870 a
 
 Figures come from ngspice with the kit's models. The sampler is its extracted layout (Magic, capacitance only) in
 every bench that holds it, and every other block is a schematic with estimated wire loads. "CI" means the
-`signoff run signoff/bukvos.toml` in the `.ci/run` of commit f64a26b on a clean clone, whose rows the README lists.
+`signoff run signoff/bukvos.toml` in the `.ci/run` of commit 84d0c13 on a clean clone, whose rows the README lists.
 A bench named alone means `signoff sim signoff/bukvos.toml BENCH --corner C`, run once at each corner while
 designing. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V, 70 C, passives bcs).
 
@@ -93,15 +93,14 @@ comparator --corner tt --samples 10`, before the output latch change, with the s
 
 ## Threshold budget
 
-Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). The nominal columns come from
-the CI of commit f64a26b, and the 30-sample columns from `signoff sim signoff/bukvos.toml thresholds --corner tt` of
-commit b38eecf, whose thresholds bench runs at chgtol 1e-16 (README).
+Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). Every column comes from the
+CI of commit 84d0c13, whose thresholds bench runs at chgtol 1e-16; the sigma is read from the 30 run logs.
 
 | threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | sigma | limit |
 |---|---|---|---|---|---|---|---|
 | low | 0.533 V | +0.37% | +0.28% | +0.42% | -1.70 to 2.26% | 0.66% | ±8% |
 | mid | 0.753 V | +0.59% | +0.47% | +0.63% | -1.25 to 2.28% | 0.59% | ±8% |
-| high | 1.065 V | +0.36% | +0.28% | +0.32% | -0.85 to 1.51% | 0.39% | ±8% |
+| high | 1.065 V | +0.36% | +0.38% | +0.32% | -0.85 to 1.51% | 0.39% | ±8% |
 
 The systematic error at every corner is under +0.7%, against about +5.5% at fast before vs was reset to the zero
 tap. It comes mostly from the slope, -0.30 to -0.34% on the extracted core, which makes V_S read low and every trip
@@ -122,8 +121,9 @@ ladder's 0.11 mV. The worst mean ± 3 sigma, 2.28% at the mid threshold, leaves 
 | logic_power, en low | 0.065 nA | 0.72 nA | logic_power in CI |
 
 The analog blocks alone take about 255 nA at tt against the 1000 nA of the active row. The sequencer's own current
-is not measured, because the power run with its synthesised cells on transistors stops (R19), so the active and
-powered-down rows have no figure. The ladder draws 144 nA at fast against the 100 nA planned, because rhigh is 25%
+is not measured, because the power run with its synthesised cells on transistors stops (R19; three attempts in the
+design notes trace the stops to the kit's flip-flop on its PSP model in ngspice 45), so the active and powered-down
+rows have no figure. The ladder draws 144 nA at fast against the 100 nA planned, because rhigh is 25%
 low at bcs and falls further at 70 C.
 
 ## Blocks

@@ -255,6 +255,10 @@ runs at the corner named.
 - **The transfer bench spent its time on an idle switch.** With the switch closed 2.3 ms before the release, a 2 us
   maximum step cost 1150 points a level before anything moves. A 10 us maximum step moves the held values by at most
   12 uV (tt, extracted core, one run of each), the slope by 0.004%, and takes 40% of the time.
+- **signoff starts runs in the order of the specification's rows.** With the arbiter's [[bench]] entry moved to
+  the top of signoff/bukvos.toml, the CI of commit 84d0c13 still ran transfer, droop and the 31 thresholds samples
+  before the first arbiter run, which is the order in which the locked rows name the benches. The entry is back in
+  its place. The arbiter's runs, the longest, therefore start last and set the tail of a CI run.
 
 ## Whole-circuit runs
 
