@@ -186,8 +186,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        about 2 minutes a run.
      - The time of a whole ``.ci/run``: 26 minutes on 8 cores for commit a33de4a, and 35 minutes for 84d0c13, which
        adds the drawn core, the extracted sampler in every bench, chgtol 1e-15 in the arbiter runs at reltol 1e-3
-       and chgtol 1e-16 in the thresholds runs. Its runs add up to 254 minutes, 32 minutes of 8 cores. Over the
-       aim; it stands in signoff/pending.
+       and chgtol 1e-16 in the thresholds runs. Its runs add up to 254 minutes, 32 minutes of 8 cores. The CI of
+       360ee6f took 40 minutes with the same figures. Over the aim; it stands in signoff/pending.
    * - R19
      - The synthesised sequencer on the kit's transistor cells stops within 40 us, so the power rows have no figure.
      - Serious

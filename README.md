@@ -76,7 +76,8 @@ rises, and only the three runs that hold the boosted gate keep reltol 1e-4; the 
 That CI took 35 minutes on 8 cores, with no other work on the machine. Its run folders' times (from the deck
 written to the log's last line) add up to 254 minutes, 145 in the 19 arbiter runs and 88 in the 33 thresholds
 runs, so 8 cores need 32 minutes for the runs alone. The longest are the slow arbiter runs, 8.5 to 11.3 minutes
-each. The CI time stands in signoff/pending.
+each. The `.ci/run` of the next commit, 360ee6f (documents and bench order only), printed the same figures and took
+40 minutes (275 minutes of runs). The CI time stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
