@@ -98,9 +98,10 @@ save v(vdd) v(vbuf) v(tap_low) v(tap_mid) v(tap_high) v(out_low) v(out_mid) v(ou
 + v(xcompare_low.op) v(xcompare_low.on)
 + v(xcompare_mid.op) v(xcompare_mid.on) v(xcompare_high.op) v(xcompare_high.on)
 
-* first guess of V_S at the buffer against 2*V_OC, corrected by every trial
-let gain = 0.249
-let offset = 0.0964
+* first guess of V_S at the buffer against 2*V_OC, corrected by every trial: the transfer bench's fit at tt
+* (slope -0.31%, V_S at zero 99.7 mV on the zero tap)
+let gain = 0.2492
+let offset = 0.0997
 
 * search
 * Each search first tries the level at which V_S meets the tap, then steps outwards,

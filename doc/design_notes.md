@@ -255,6 +255,12 @@ runs at the corner named.
 - **The transfer bench spent its time on an idle switch.** With the switch closed 2.3 ms before the release, a 2 us
   maximum step cost 1150 points a level before anything moves. A 10 us maximum step moves the held values by at most
   12 uV (tt, extracted core, one run of each), the slope by 0.004%, and takes 40% of the time.
+- **The thresholds search started from a stale guess.** Its first guess of V_S against 2·V_OC (gain 0.249,
+  offset 96.4 mV) dated from before vs was reset to the zero tap, so the first trial of the low search fell 2.8 to
+  3.7 mV of V_S above the tap, and the doubled step that followed cost about three more trials. With the transfer
+  fit's gain 0.2492 and offset 99.7 mV, the nominal run at tt (a copy of the CI run folder of 360ee6f, run by
+  hand) took 9 trials and 88 s against 13 and 131 s, and its errors moved by 0.01 to 0.02%, inside the 0.1%
+  bracket.
 - **signoff starts runs in the order of the specification's rows.** With the arbiter's [[bench]] entry moved to
   the top of signoff/bukvos.toml, the CI of commit 84d0c13 still ran transfer, droop and the 31 thresholds samples
   before the first arbiter run, which is the order in which the locked rows name the benches. The entry is back in
