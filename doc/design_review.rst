@@ -159,7 +159,7 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - Serious
      - vs resets to the ladder's tap 9 (V_REF/6, 0.1 V), inside the buffer's range at every corner, and every
        threshold tap moves up by the same 9 units. The held V_S now sits 0.15 to 0.30 mV below the tap plus
-       2·V_OC/4, and the nominal threshold errors are +0.28 to +0.63% at every corner (CI of 84d0c13,
+       2·V_OC/4, and the nominal threshold errors are +0.27 to +0.63% at every corner (CI of a856602,
        sampler extracted; design notes).
      - ``thresholds`` rows over 30 samples and the nominal rows at every corner; ``transfer`` prints the offset.
    * - R17
@@ -186,8 +186,9 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        about 2 minutes a run.
      - The time of a whole ``.ci/run``: 26 minutes on 8 cores for commit a33de4a, and 35 minutes for 84d0c13, which
        adds the drawn core, the extracted sampler in every bench, chgtol 1e-15 in the arbiter runs at reltol 1e-3
-       and chgtol 1e-16 in the thresholds runs. Its runs add up to 254 minutes, 32 minutes of 8 cores. The CI of
-       360ee6f took 40 minutes with the same figures. Over the aim; it stands in signoff/pending.
+       and chgtol 1e-16 in the thresholds runs. Its runs add up to 254 minutes, 32 minutes of 8 cores. The CIs of
+       360ee6f and a856602 (a better first guess in the thresholds search) took 40 minutes each. Over the aim; it
+       stands in signoff/pending.
    * - R19
      - The synthesised sequencer on the kit's transistor cells stops within 40 us, so the power rows have no figure.
      - Serious
@@ -203,7 +204,7 @@ each finding, or says that it is not built yet. Figures come from the schematic 
      - The ladder draws 144 nA at fast against 100 nA planned, and the comparator offset budget is not measured over
        samples.
      - Minor
-     - The datasheet gives the threshold budget from the CI of 84d0c13 (systematic error at each corner, and the
+     - The datasheet gives the threshold budget from the CI of a856602 (systematic error at each corner, and the
        spread of the samples against the buffer's and comparator's own offsets) and the current budget block by
        block, with the ladder's 144 nA at fast.
      - ``thresholds`` rows; datasheet, threshold and current budgets, each naming its run.

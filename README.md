@@ -28,7 +28,7 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-The rows below come from the `.ci/run` of commit 84d0c13 on a clean clone. Its `signoff run signoff/bukvos.toml`
+The rows below come from the `.ci/run` of commit a856602 on a clean clone. Its `signoff run signoff/bukvos.toml`
 simulated the sampler as its extracted layout and every other block as a schematic with estimated wire loads, and
 `signoff run signoff/sampler.toml` judged the drawn core alone (zero DRC errors, LVS match, slope on the extracted
 netlist at every corner, both planted sampler faults caught). Each cell is the worst over the row's runs at that
@@ -40,8 +40,8 @@ reasons.
 | slope error of V_S against 2·V_OC | ±1.5% | -0.309% | -0.304% | -0.344% | extracted | met |
 | deviation from the best-fit line | 0.5% FS | 0.0003% | 0.005% | 0.0007% | extracted | met, stretch 0.25% met |
 | hold droop over 1 ms, referred to input | 20 mV | | | 1.60 mV | extracted | met |
-| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -1.70 to 2.26, -1.25 to 2.28, -0.85 to 1.51% | | | sampler extracted | met |
-| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.37, +0.59, +0.36% | +0.28, +0.47, +0.38% | +0.42, +0.63, +0.32% | sampler extracted | met |
+| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -1.69 to 2.24, -1.24 to 2.26, -0.83 to 1.47% | | | sampler extracted | met |
+| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.36, +0.56, +0.34% | +0.27, +0.55, +0.35% | +0.36, +0.63, +0.32% | sampler extracted | met |
 | code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | sampler extracted | met |
 | latency, one amplitude per bin | 2 periods | 1.553 at each | | | sampler extracted | met |
 | code, 0.663 and 0.843 V | 0 | 0, 0 | 0, 0 | 0, 0 | sampler extracted | met |
@@ -60,7 +60,7 @@ reasons.
 | model against transistors | 1% | | | | | pending: model not built |
 | logic bench, flow slack and violations | 0 | | | | | pending: not built |
 
-Over the 30 samples at tt the thresholds' sigma is 0.66, 0.59 and 0.39% (low, mid, high), read from the run
+Over the 30 samples at tt the thresholds' sigma is 0.66, 0.58 and 0.38% (low, mid, high), read from the run
 logs, and every search trial of every run reached its strobe with the output latch agreeing with the StrongARM.
 
 The power rows have no figure. The power run, with the synthesised sequencer on the kit's cells, stops with
@@ -73,11 +73,12 @@ meets each edge at a breakpoint (doc/design_notes.md, whole-circuit runs). An ar
 rises, and only the three runs that hold the boosted gate keep reltol 1e-4; the others run at 1e-3 with chgtol
 1e-15, which keeps the StrongARM's decisions honest in long steps (design notes, comparator).
 
-That CI took 35 minutes on 8 cores, with no other work on the machine. Its run folders' times (from the deck
-written to the log's last line) add up to 254 minutes, 145 in the 19 arbiter runs and 88 in the 33 thresholds
-runs, so 8 cores need 32 minutes for the runs alone. The longest are the slow arbiter runs, 8.5 to 11.3 minutes
-each. The `.ci/run` of the next commit, 360ee6f (documents and bench order only), printed the same figures and took
-40 minutes (275 minutes of runs). The CI time stands in signoff/pending.
+That CI took 40 minutes on 8 cores, with no other work on the machine. Its run folders' times (from the deck
+written to the log's last line) add up to 272 minutes, 164 in the 19 arbiter runs and 86 in the 33 thresholds
+runs, so 8 cores need 34 minutes for the runs alone. The longest are the slow arbiter runs. The CIs of 84d0c13 and
+360ee6f, whose thresholds search started from an older first guess and took 15.2 trials a run against 13.6, took
+35 and 40 minutes (254 and 275 minutes of runs) and printed the same figures in every other row. The CI time
+stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`

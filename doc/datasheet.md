@@ -59,7 +59,7 @@ The thresholds are the geometric means of the ideal points 0.435, 0.652, 0.870 a
 
 Figures come from ngspice with the kit's models. The sampler is its extracted layout (Magic, capacitance only) in
 every bench that holds it, and every other block is a schematic with estimated wire loads. "CI" means the
-`signoff run signoff/bukvos.toml` in the `.ci/run` of commit 84d0c13 on a clean clone, whose rows the README lists.
+`signoff run signoff/bukvos.toml` in the `.ci/run` of commit a856602 on a clean clone, whose rows the README lists.
 A bench named alone means `signoff sim signoff/bukvos.toml BENCH --corner C`, run once at each corner while
 designing. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V, 70 C, passives bcs).
 
@@ -94,13 +94,13 @@ comparator --corner tt --samples 10`, before the output latch change, with the s
 ## Threshold budget
 
 Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). Every column comes from the
-CI of commit 84d0c13, whose thresholds bench runs at chgtol 1e-16; the sigma is read from the 30 run logs.
+CI of commit a856602, whose thresholds bench runs at chgtol 1e-16; the sigma is read from the 30 run logs.
 
 | threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | sigma | limit |
 |---|---|---|---|---|---|---|---|
-| low | 0.533 V | +0.37% | +0.28% | +0.42% | -1.70 to 2.26% | 0.66% | ±8% |
-| mid | 0.753 V | +0.59% | +0.47% | +0.63% | -1.25 to 2.28% | 0.59% | ±8% |
-| high | 1.065 V | +0.36% | +0.38% | +0.32% | -0.85 to 1.51% | 0.39% | ±8% |
+| low | 0.533 V | +0.36% | +0.27% | +0.36% | -1.69 to 2.24% | 0.66% | ±8% |
+| mid | 0.753 V | +0.56% | +0.55% | +0.63% | -1.24 to 2.26% | 0.58% | ±8% |
+| high | 1.065 V | +0.34% | +0.35% | +0.32% | -0.83 to 1.47% | 0.38% | ±8% |
 
 The systematic error at every corner is under +0.7%, against about +5.5% at fast before vs was reset to the zero
 tap. It comes mostly from the slope, -0.30 to -0.34% on the extracted core, which makes V_S read low and every trip
@@ -108,7 +108,7 @@ point high by that much, and from the tap rounding and the held V_S's small offs
 on the transfer bench). Mismatch sets the spread: 3 sigma is 2.0% of 2·V_OC at the low threshold, where 1% is
 1.33 mV at V_S, so the sigma there is about 0.9 mV at V_S. That is the buffer's offset (0.66 mV sigma in a deck
 outside the project) and a comparator's (0.68 mV, 10 samples, before the output latch change) together, with the
-ladder's 0.11 mV. The worst mean ± 3 sigma, 2.28% at the mid threshold, leaves 5.7% of the 8%.
+ladder's 0.11 mV. The worst mean ± 3 sigma, 2.26% at the mid threshold, leaves 5.7% of the 8%.
 
 ## Current budget
 
