@@ -60,8 +60,8 @@ reasons.
 | model against transistors | 1% | | | | | pending: model not built |
 | logic bench, flow slack and violations | 0 | | | | | pending: not built |
 
-Over the 30 samples at tt the thresholds' sigma is 0.66, 0.58 and 0.38% (low, mid, high), read from the run
-logs, and every search trial of every run reached its strobe with the output latch agreeing with the StrongARM.
+Over the 30 samples at tt the thresholds' sigma is 0.66, 0.58 and 0.38% (low, mid, high), read from that CI's run
+logs (sampler extracted), and every search trial of every run reached its strobe with the output latch agreeing with the StrongARM.
 
 The power rows have no figure. The power run, with the synthesised sequencer on the kit's cells, stops with
 "Timestep too small" 25 us in. Three attempts, recorded in doc/design_notes.md (logic supply and sequencer),

@@ -180,8 +180,8 @@ runs at the corner named.
   Neither reached the decision, and at that rate a whole decision would cost more CPU time than the 30-minute CI
   holds. This is a failure still to mend (R15, R19), so the power rows have no figure.
 - **The kit's flop stops ngspice on its own (third attempt at R19).** All decks below ran outside the project, on
-  ngspice 45 with the kit's psp103.osdi, at tt and 27 C, through the operating point and header that
-  `signoff sim signoff/bukvos.toml power --corner tt` writes.
+  ngspice 45 with the kit's psp103.osdi, at tt and 27 C, on the schematic (kit cells and the project's blocks),
+  through the header that `signoff sim signoff/bukvos.toml power --corner tt` writes.
   - A toy of three sg13g2_dfrbpq_1 (one toggling through an inverter and a buffer, two static) with a 32.768 kHz
     PULSE clock of 20 ns edges and an ideal 1.2 V supply stops with "Timestep too small", trouble node x1.net12
     (the slave latch's NMOS stack), over these settings: gear or trap; reltol 1e-3, 3e-4 or 1e-4; chgtol 1e-15;
@@ -259,7 +259,7 @@ runs at the corner named.
   offset 96.4 mV) dated from before vs was reset to the zero tap, so the first trial of the low search fell 2.8 to
   3.7 mV of V_S above the tap, and the doubled step that followed cost about three more trials. With the transfer
   fit's gain 0.2492 and offset 99.7 mV, the nominal run at tt (a copy of the CI run folder of 360ee6f, run by
-  hand) took 9 trials and 88 s against 13 and 131 s, and its errors moved by 0.01 to 0.02%, inside the 0.1%
+  hand; schematic with the sampler extracted) took 9 trials and 88 s against 13 and 131 s, and its errors moved by 0.01 to 0.02%, inside the 0.1%
   bracket.
 - **signoff starts runs in the order of the specification's rows.** With the arbiter's [[bench]] entry moved to
   the top of signoff/bukvos.toml, the CI of commit 84d0c13 still ran transfer, droop and the 31 thresholds samples
