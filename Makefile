@@ -37,8 +37,9 @@ build/.setup: requirements.txt
 	touch $@
 
 # one whole decision at the typical corner, RTL sequencer under d_cosim, start one clock after an upward crossing
+# The arbiter bench reads the drawn sampler and the compiled sequencer, so the decision builds all of them.
 AMPLITUDE ?= 0.87
-decision: build/.setup cosim
+decision: build/.setup all
 	$(SIGNOFF) sim signoff/bukvos.toml arbiter --corner tt --at amplitude=$(AMPLITUDE) --at start_offset=30.52e-6
 
 unit: build/.setup
@@ -81,7 +82,7 @@ CROSSING_BENCHES := droop port_switch ota bias comparator ladder logic_power
 CROSSING_RUNS := build/crossings
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),$(CROSSING_RUNS)/$(bench)/$(case).log))
 
-crossings: $(LAYOUT)
+crossings: build/.setup all
 	rm -rf $(CROSSING_RUNS)
 	$(MAKE) --no-print-directory -j 2 $(CROSSING_LOGS)
 	$(PYTHON) scripts/crossings.py $(CROSSING_RUNS) --config $(CROSSING_CONFIG) \
