@@ -212,6 +212,32 @@ runs at the corner named.
   the header, and vdd_logic fell from 1.2 to 0.91 V. The RTL view now takes clk through a kit buffer, and the
   synthesised view needs a clock input cell and more decoupling before the power bench can be trusted.
 
+- **The bench's slow clock edge reached every flop.** The synthesised netlist took clk straight to the 46 flops'
+  clock pins and the two strobe gates, so the clock inverter inside every flop switched on the bench's 20 ns edge.
+  A transistor run of one sg13g2_dfrbpq_1 with D low and reset released (tt, 27 C, a deck outside the project
+  through the configuration's header) took 20 fJ a clock cycle beyond its leakage at a 31 ps edge, 40 fJ at 4.2 ns
+  and 134 fJ at 20 ns. The Liberty gives 21.5 fJ and 37.7 fJ at the first two, the last one being its largest
+  slew (2.5074 ns), so the runs agree with the tables where the tables reach. At 20 ns the flops' clock pins alone
+  draw 168 nA, and OpenSTA, extrapolating the tables, put the whole sequencer at 340 nA against 150 nA. Synthesis
+  now inserts one sg13g2_buf_1 at the clock input (Yosys clkbufmap), which drives the 46 flops and the strobe
+  gates with a 0.53 ns slew. The bench takes that buffer's own current at the 20 ns edge from a transistor run
+  of the buffer with the clock net's 0.153 pF on its output (8.6 nA, against 8.1 nA extrapolated by OpenSTA), and
+  the sequencer draws 123.2 nA.
+- **An ideal clock ignores set_input_transition.** OpenSTA gives an ideal clock the slew of set_clock_transition
+  at every clock pin, so the flops' clock power did not move when the clock port got a 20 ns input transition.
+  The bench propagates the clock, so the port's edge reaches the clock input cell and the flops see that cell's
+  output slew. Note also that Liberty slews run from 20% to 80% of the swing, so the bench's 20 ns ramp is set as
+  a 12 ns transition.
+- **OpenSTA counts the flops' clock pins twice.** The kit's Liberty gives the CLK pin of sg13g2_dfrbpq_1 internal
+  power for each state of D, RESET_B and Q and also a group with no condition, and OpenSTA adds that group at full
+  weight to the one whose state holds. Summed from OpenSTA's own power trace of the bench's run, the groups with
+  no condition add 41.8 nA of the 123.2 nA, nearly all of it on the flops' clock pins. We keep the kit's Liberty
+  as it is, so the figure is high by about that much.
+- **Icarus rejects the kit cells' timing blocks.** The kit's Verilog models hold edge-sensitive ifnone paths,
+  which Icarus 13 refuses ("sorry: ifnone with an edge-sensitive path is not supported"). Their delays are all
+  zero, so the bench compiles them with -gno-specify, and the delayed copies of the flops' inputs then follow
+  the inputs themselves.
+
 ## Benches
 
 - **A .meas param evaluated twice.** A deck with `.tran` in the netlist and `run` in `.control` ran the analysis
