@@ -215,6 +215,7 @@ def main(argv=None):
                 raise PowerError(f"missing {path}")
 
         # gate-level decision, dumped from the start edge to valid
+        (work / VCD_NAME).unlink(missing_ok=True)
         models = [str(kit / "verilog/sg13g2_stdcell.v"), str(kit / "verilog/sg13g2_udp.v")]
         run(["iverilog", "-g2012", "-gno-specify", "-o", str(work / "decision.vvp"), "-s", "sequencer_power_tb",
              str(root / TESTBENCH), str(netlist), *models], work, work / "iverilog.log")
