@@ -71,10 +71,7 @@ if end_time < limit_time
 end
 
 * both rails and the reference, from start to valid
-let valid_time = 0
 meas tran valid_time when v(valid)=$&half_supply rise=1 from=$&start_time
-let supply_a = 0
-let reference_a = 0
 meas tran supply_a avg vdd#branch from=$&start_time to=$&valid_time
 meas tran reference_a avg vreference#branch from=$&start_time to=$&valid_time
 let ip_active_na = -(supply_a + reference_a) * 1e9
