@@ -17,8 +17,7 @@ yosys abc -liberty $liberty {*}$dont_use
 yosys opt_clean -purge
 
 # One clock input cell takes the bench's 20 ns clock edge, so that the flops see its sharp output edge.
-# The Liberty's cells are read again because hierarchy dropped them, and "=" reaches their blackboxes.
-yosys read_liberty -lib $liberty
+# The Liberty's cells are blackboxes, which a selection reaches only with "=".
 yosys setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/CLK
 yosys clkbufmap -buf sg13g2_buf_1 X:A
 
