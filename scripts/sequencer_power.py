@@ -8,6 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist_to_spice
+
 SUPPLY_V = 1.20
 CLOCK_HZ = 32768.0
 EDGE_NS = 20.0
@@ -227,7 +230,10 @@ def main(argv=None):
         # power analysis
         environment = dict(os.environ, TECH_LEF=str(kit / "lef/sg13g2_tech.lef"),
                            CELL_LEF=str(kit / "lef/sg13g2_stdcell.lef"), LIBERTY=str(liberty),
-                           NETLIST=str(netlist), VCD=str(work / VCD_NAME), SCOPE=SCOPE, EDGE_NS=f"{SLEW_NS:g}")
+                           NETLIST=str(netlist), VCD=str(work / VCD_NAME), SCOPE=SCOPE, EDGE_NS=f"{SLEW_NS:g}",
+                           OUTPUT_BUFFERS=" ".join(f"{port} {cell}" for port, cell
+                                                   in netlist_to_spice.OUTPUT_BUFFERS.items()),
+                           DEFAULT_BUFFER=netlist_to_spice.DEFAULT_BUFFER)
         result = subprocess.run(["openroad", "-no_init", "-exit", str(root / TCL_SCRIPT)], cwd=work, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         (work / "openroad.log").write_text(result.stdout)

@@ -1,5 +1,5 @@
 # Sequencer power over one decision, OpenSTA in OpenROAD on the synthesised netlist
-foreach name {TECH_LEF CELL_LEF LIBERTY NETLIST VCD SCOPE EDGE_NS} {
+foreach name {TECH_LEF CELL_LEF LIBERTY NETLIST VCD SCOPE EDGE_NS OUTPUT_BUFFERS DEFAULT_BUFFER} {
   if {![info exists ::env($name)]} {
     puts stderr "sequencer_power.tcl: $name is not set"
     exit 1
@@ -20,14 +20,11 @@ create_clock -name clk -period [expr {1.0e9 / 32768.0}] [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition $::env(EDGE_NS) [all_inputs]
 
-# next stages: the kit output buffers of the IP's sequencer view
+# next stages: the kit output buffers that netlist_to_spice.py puts on every output
+array set output_buffers $::env(OUTPUT_BUFFERS)
 foreach port [get_ports -filter "direction == output"] {
   set name [get_name $port]
-  if {$name eq "rst_p" || $name eq "gnd_n"} {
-    set buffer sg13g2_buf_4
-  } else {
-    set buffer sg13g2_buf_2
-  }
+  set buffer [expr {[info exists output_buffers($name)] ? $output_buffers($name) : $::env(DEFAULT_BUFFER)}]
   set_load [get_property [get_lib_pins */$buffer/A] capacitance] $port
 }
 
