@@ -67,7 +67,7 @@ XR53 n53 n52 vss rhigh w=2u l=160u ; matched unit
 XR54 vref n53 vss rhigh w=2u l=160u ; matched unit
 
 * enable switch
-XM_enable foot enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 400 Ohm at slow, 40 uV at the foot, taps move under 0.04 mV
+XM_enable foot enable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; thick oxide, pA off at fast and 70 C; under 1.6 kOhm on, 0.14 mV at the foot, which narrows the taps by 0.02%
 
 * tap decoupling
 XC_tap_zero zero vss cap_cmim w=36.5u l=36.5u ; 2 pF: takes the charge of vs at each reset
