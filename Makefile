@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 CHECKED := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all setup decision test unit signoff pending plots clean layout layout-plot crossings
+.PHONY: all setup decision power-decision test unit signoff pending plots clean layout layout-plot crossings
 
 all: cosim synth layout
 
@@ -40,6 +40,10 @@ build/.setup: requirements.txt
 AMPLITUDE ?= 0.87
 decision: build/.setup cosim
 	$(SIGNOFF) sim signoff/bukvos.toml arbiter --corner tt --at amplitude=$(AMPLITUDE) --at start_offset=30.52e-6
+
+# one decision with the synthesised sequencer on the kit's cells, outside CI; ngspice stops within it
+power-decision: build/.setup synth $(LAYOUT)
+	$(SIGNOFF) sim crossings/power_decision.toml power_decision --corner tt -j 1 --out build/power_decision
 
 unit: build/.setup
 	$(PYTHON) -m pytest -q tests
