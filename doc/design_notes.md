@@ -37,8 +37,8 @@ runs at the corner named.
 ## Port switches
 
 - **Equal port switches drive the low electrode below ground.** Cp's discharge current through the high electrode's
-  switch returns through the low one. The pzp switch is now 200 um with a buf_8 driver and the pzn switch 30 um with
-  a buf_1 driver, so pzp stays within 42 mV of ground at typical while pzn discharges from 2.99 V in 4 clocks.
+  switch returns through the low one. The pzp switch is now 200 um with a strong driver and the pzn switch 30 um with
+  a weak one, so pzp stays within 42 mV of ground at typical while pzn discharges from 2.99 V in 4 clocks.
 
 - **The release dumped the pzp switch's channel charge into both electrodes.** With a 1 ns gate fall, the 200 um
   switch's channel charge drove pzp and pzn together to -86 mV for a nanosecond at the upward crossing, through
@@ -55,6 +55,17 @@ runs at the corner named.
   empties pzp within nanoseconds while pzn's switch is still off, and Cp drags pzn to -2.3 V at fast (the same
   bench with the electrodes swapped, one run). The sequence never grounds Cp with pzp high: RESET starts only after
   ip_pos has been low for 3 clocks, after the flip, and an aborted RESET keeps rst_p with gnd_n until the next one.
+
+- **The kit buffers drew most of the powered-down current.** The sg13g2_buf_8 and sg13g2_buf_1 that drove the two
+  gates from vdd leaked 30.0 nA at fast with en low, three quarters of the IP's 40.8 nA (power bench, below). Each
+  gate is now driven by two inverters of the block's own on hv devices, and the block draws 0.14 nA at fast. The pzp
+  driver's output pair (32 um PMOS, 8 um NMOS) is about 1 kOhm at slow, a tenth of the 10 kOhm gate resistor, so the
+  resistor still sets the release edge. The pzn pair is about 15 kOhm against 300 kOhm, so pzp's switch is still on
+  first. `signoff sim signoff/bukvos.toml port_switch` reads 1.56, 3.31 and 1.00 clocks and -38, -29 and -50 mV (tt,
+  slow, fast), on the schematic, within 0.1 mV and 0.001 clock of the kit drivers. A deck outside the project
+  (schematic, Cp of 22 nF with pzn's switch held on, rst_p falling in 1 ns through 1 kOhm) gives a 10 to 90% gate_p
+  fall of 5.9 ns against 5.6 ns at tt, and a release dip on both electrodes of 3.0, 4.3 and 2.4 mV (tt, slow, fast)
+  against 3.2, 4.6 and 2.5 mV.
 
 ## Buffer and bias
 
@@ -90,6 +101,16 @@ runs at the corner named.
 - **Offset sigma of 1.03 mV** with a 16 um² pair and 0.5 to 1 um² latch devices. It is 0.68 mV with 24 um² and 2 um².
 - **Ladder current at fast is 144 nA** against the 100 nA budget, as rhigh is 25% low at bcs and falls further at
   70 C. The budget is not a row. It stands as a note in the datasheet.
+- **The ladder's foot switch leaked V_REF while powered down.** With the ladder disabled the string floats at V_REF,
+  and the 2 um by 0.13 um thin-oxide foot switch carried about 1.4 nA of it to ground at fast. The switch is now a 4
+  um by 0.45 um sg13_hv_nmos, which leaks 11 pA there. On, it drops 0.11, 0.11 and 0.14 mV at the foot (tt, slow,
+  fast) against 0.03 to 0.05 mV, which narrows the tap spacing by 0.02%, and the taps and settling times moved by less
+  than 0.1 mV and 0.1 us (`signoff sim signoff/bukvos.toml ladder`, schematic). The nominal thresholds at tt read
+  +0.36, +0.53 and +0.31% (`thresholds --corner tt --samples 0`, sampler extracted) against +0.36, +0.56 and +0.34%
+  before. V_REF's powered-down current fell from 3.8 to 2.4 nA at fast. Of the rest, 2.35 nA leaves the zero tap
+  through the sampler's thin-oxide Mreset_zero (0.3 um by 0.5 um, off with 0.59 V across it), and about 24 pA each tap
+  through the comparators' sampling switches. We found this with a 0 V source in each line in an operating point at
+  fast (a deck outside the project, schematic with the sampler extracted).
 - **A wrong-level output glitch.** In the thresholds bench the comparator's output rose to vdd for about 70 ns at the
   start of some evaluations with 13 mV of input against it, before falling to the right level. A bench that took the
   first edge read thresholds 5 to 8% low. The pull-ups, which could fight each other in a common-mode rise, were
@@ -206,11 +227,51 @@ runs at the corner named.
     1 kOhm or from ideal sources, at trap or gear, reltol 1e-3 or 1e-4, vntol 1e-5 or 1e-4, chgtol 1e-15 and
     trtol 40: of 16 runs, 15 stopped between 10 us and 0.53 ms (trouble nodes clk, vref and pzn) and one was
     stopped by hand at the same point; none reached valid. The furthest, 0.53 ms, is 0.23 ms into the decision.
-  The project's power bench is left as it was, since no variant finished. The kit flop, not the sequencer's
-  logic or the bench, is where every stop starts, so the power rows stay unmet with no figure (signoff/pending).
+  The decision deck is left as it was, since no variant finished. The kit flop, not the sequencer's logic or the
+  bench, is where every stop starts, so the active current has no figure from a transient.
 - **Slow clock edges droop vdd_logic.** With a 200 ns clock edge the 45 flops' clock inverters drew 41 uA through
   the header, and vdd_logic fell from 1.2 to 0.91 V. The RTL view now takes clk through a kit buffer, and the
   synthesised view needs a clock input cell and more decoupling before the power bench can be trusted.
+
+- **The powered-down current is measured with the sequencer never powered.** benches/power.sp holds the whole IP with
+  the synthesised sequencer on the kit's cells and en low throughout, so vdd_logic stays within 46 mV of ground and no
+  kit flop is ever bistable. The clock is a PULSE source with 20 ns edges through 1 kOhm, start pulses every 250 us,
+  and the bench harvester swings at 1.30 V with one flip inside the window. The retention latches start by .ic at code
+  3 with over and valid, and each comparator's output latch high, which is the worst state: a high output feeds the
+  unpowered sequencer's thin-oxide inputs from vdd. The bench takes vdd's and V_REF's current together, averaged over
+  the 32 clocks after 200 us of settling, and splits it with a 0 V source in each block's vdd in a copy of the top
+  level (tests/test_power_bench.py keeps the copy equal to spice/bukvos.sp). It prints worst_state_held, which the
+  project row powerdown_worst_state needs at fast, so a run that loses the state cannot pass as the worst case. A run
+  takes about 2 CPU-minutes.
+- **The power bench lost its worst state at tt.** Newton, gmin and source stepping all failed on the floating ladder
+  string (as in the ladder bench), ngspice ran a transient operating point that does not hold .ic, and the three
+  comparator outputs came out low, so the run no longer measured the state it was set up for. benches/power.sp sets
+  rshunt = 1e13 like benches/ladder.sp. The operating point then converges at tt and fast, and the shunts add 0.09 nA
+  at fast (9.51 nA without them, where the operating point converged anyway). The same run with every latch started
+  low reads 7.03 nA at fast, so the worst state costs 2.6 nA, 1.8 of it in the comparators.
+- **Powered-down current by block** (`signoff sim signoff/bukvos.toml power --corner fast` and `--corner tt`,
+  schematic with the sampler extracted, worst state). The earlier circuits had the kit buffers in the port switch and
+  the thin-oxide foot switch in the ladder. Their tt column comes from the same deck run by hand on the earlier cells.
+
+  | block | fast, earlier | fast, now | tt, earlier | tt, now |
+  |---|---|---|---|---|
+  | port_switch | 30.00 nA | 0.14 nA | 0.78 nA | 0.004 nA |
+  | V_REF (ladder) | 3.83 | 2.44 | 0.11 | 0.07 |
+  | comparators (3) | 2.98 | 3.02 | 0.31 | 0.31 |
+  | sampler | 2.51 | 2.51 | 0.16 | 0.16 |
+  | logic_power | 0.92 | 0.95 | 0.12 | 0.12 |
+  | bias | 0.33 | 0.33 | 0.04 | 0.04 |
+  | buffer (ota) | 0.19 | 0.20 | 0.007 | 0.007 |
+  | ladder on vdd | 0.01 | 0.01 | 0.001 | 0.001 |
+  | total (down_na) | 40.77 | 9.60 | 1.52 | 0.71 |
+
+  The fast column of the earlier circuits ran without rshunt, as its operating point converged. The limit is 50
+  nA and the budget 25 nA. Most of what is left is the sampler's two kit inverters, the comparators'
+  thin-oxide devices and their high outputs into the sequencer, and the sampler's Mreset_zero on the zero tap.
+- **The decision deck still stops.** The old power bench, a decision with the synthesised sequencer on transistors, is
+  kept as benches/power_decision.sp and runs outside CI with `make power-decision` (at tt, through
+  crossings/power_decision.toml). With the hv port switch drivers and foot switch it stopped with "Timestep too small"
+  at 25.1 us, 5 us after en rises, trouble node vref, as before.
 
 ## Benches
 
