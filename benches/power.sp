@@ -6,7 +6,7 @@
 .param clock_period=30.5176u edge=20n
 
 * top level with an ammeter in each block's vdd
-* Instances and nets as in spice/bukvos.sp; tests/test_power_bench.py keeps the two alike.
+* Instances and nets are those of spice/bukvos.sp, and tests/test_power_bench.py keeps the two alike.
 .subckt bukvos_metered vdd vss pzp pzn vref vs_out clk rst_n en start ip_pos rect_off vcr0 vcr1 valid over
 Vmeter_power vdd vdd_power 0
 Vmeter_ports vdd vdd_ports 0
@@ -96,8 +96,9 @@ Xload_rect rect_off_b rect_off vdd_loads 0 sg13g2_inv_1
 
 * operating point
 * The disabled ladder floats at V_REF behind its off foot switch, and at tt Newton, gmin and source
-* stepping all fail; the transient operating point that ngspice then runs drops the .ic states. A
-* 1e13 Ohm shunt on every node, as in the ladder bench, lets the operating point converge.
+* stepping all fail there. The transient operating point that ngspice then runs drops the .ic states.
+* A 1e13 Ohm shunt on every node, as in the ladder bench, lets the operating point converge and adds
+* about 0.09 nA at fast.
 .options rshunt=1e13
 
 * window of 32 clocks after 200 us of settling
