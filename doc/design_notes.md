@@ -65,7 +65,10 @@ runs at the corner named.
   slow, fast), on the schematic, within 0.1 mV and 0.001 clock of the kit drivers. A deck outside the project
   (schematic, Cp of 22 nF with pzn's switch held on, rst_p falling in 1 ns through 1 kOhm) gives a 10 to 90% gate_p
   fall of 5.9 ns against 5.6 ns at tt, and a release dip on both electrodes of 3.0, 4.3 and 2.4 mV (tt, slow, fast)
-  against 3.2, 4.6 and 2.5 mV.
+  against 3.2, 4.6 and 2.5 mV. In the whole IP (`signoff sim signoff/bukvos.toml arbiter --at amplitude=1.30 --at
+  start_offset=2.6e-3`, schematic with the sampler extracted) the start after a flip reads 3.143, 3.150 and 3.128 V of
+  stress and -38, -28 and -50 mV at the lowest electrode (tt, slow, fast), as before, and the decision at 0.87 V (tt,
+  start one clock after an upward crossing) returns code 2 after 1.553 periods with pzn never below -3.1 mV.
 
 ## Buffer and bias
 
