@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below
 was worked as a concrete case and fixed in the plan before any circuit was drawn. A second pass over the plan found
 cases C1 to C6, taken along with the first transistor-level cut. The first cut itself was then reviewed by reading its
-netlists and rerunning its benches, which gave R15 to R22. The last column names the run or test that covers
-each finding, or says that it is not built yet. Figures come from the schematic unless the entry says otherwise.
+netlists and rerunning its benches, which gave R15 to R22. The landing that closed the corners and drew the sampler
+was reviewed by reading its netlists, layout script, benches and pending list and by running its sampler
+configuration, the README's decision command on a fresh clone and the kit's flip-flop alone, which gave R23 to R27,
+and the fixes for R23 to R25 were reviewed again before design work, which gave R28 to R33. The last column names
+the run or test that covers each finding, or says that it is not built yet. Figures come from the schematic unless
+the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +203,8 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        over 16 runs; none passed 0.53 ms. A toy of three kit sg13g2_dfrbpq_1 flops stops the same way at every
        setting tried, with the slave latch taking its other state inside one step, so the stops start in the kit
        flop on psp103.osdi in ngspice 45, not in the sequencer's logic. Unmet after three attempts.
-     - ``power`` rows ``active_current`` at tt and ``powerdown_current`` at fast, pending.
+     - Taken over by R23: ``powerdown_current`` at fast, and ``active_current`` pending as a tool item with the
+       two rows that stand in for it.
    * - R20
      - The ladder draws 144 nA at fast against 100 nA planned, and the comparator offset budget is not measured over
        samples.
@@ -227,3 +232,83 @@ each finding, or says that it is not built yet. Figures come from the schematic 
        0.94, 0.56 and 0.47% predicted from the held V_S offset and each comparator's trip-to-tap offset read from
        the same runs (schematic; design notes, benches).
      - ``thresholds`` rows over 30 samples at tt and the nominal rows at every corner.
+   * - R23
+     - Three sg13g2_dfrbpq_1 alone, 32.768 kHz clock, tt, the configuration's options: "Timestep too small" at
+       0.132 ms, and the power bench with the synthesised sequencer stops 25 us in. No ngspice option fixes it.
+     - Serious
+     - The powered-down figure comes from the whole IP with the synthesised sequencer on transistors and en low
+       throughout, so no kit flop is ever powered. The active figure comes in two parts: ``power_active``, every
+       device but the sequencer's cells on transistors with the sequencer's RTL under d_cosim, one decision at
+       0.870 V; and ``sequencer_power``, the sequencer's cells from the kit's typical Liberty with the activity of
+       one decision simulated in Icarus, through OpenSTA's report_power. The old decision deck is kept as
+       ``make power-decision`` outside CI, and still stops at 25.1 us (design notes, logic supply and sequencer).
+     - Own rows ``ip_active_current`` (850 nA) and ``sequencer_active_current`` (150 nA) at tt; the locked
+       ``active_current`` stays in signoff/pending with a 'tool:' reason that gives their sum.
+   * - R24
+     - BOOTSTRAP_R24_CASE
+     - Serious
+     - BOOTSTRAP_R24_FIX
+     - BOOTSTRAP_R24_TEST
+   * - R25
+     - ``git clone``, then ``make decision``: no build/layout/sampler.gds, every arbiter row unmeasured, exit 2.
+     - Serious
+     - ``make decision``, ``make crossings`` and ``make power-decision`` depend on ``all``, which builds the drawn
+       sampler, the compiled and the synthesised sequencer. scripts/decision_inputs.py lists the build files that a
+       bench of a configuration reads (the configuration's layout and netlist keys, the deck's includes and its
+       d_cosim paths).
+     - ``tests/test_decision_build.py``: in a copy of the tracked files, ``make decision`` with the sign-off command
+       replaced by a no-op must build every file the arbiter bench reads, and a planted patch that drops the layout
+       from the target must leave build/layout/sampler.gds missing. Both README commands were run in a fresh
+       clone with an empty HOME (design notes, benches).
+   * - R26
+     - Extraction gives vs 20.2 fF to vss and 5.9 fF to vh against the plan's 10 fF.
+     - Minor
+     - The datasheet's accuracy budget takes the extracted figures. The coupling to vh adds to C_A and offsets most
+       of the loss to vss, so the net term is -0.12% of slope.
+     - ``transfer`` rows on the extracted core; datasheet, accuracy budget.
+   * - R27
+     - CI took 35 to 40 minutes on 8 cores against 30, before the model, logic and flow benches.
+     - Minor
+     - Not met. No run that a locked row reads was shortened. CI_TIME_R27
+     - ``ci_time`` in signoff/pending.
+   * - R28
+     - Kit typical Liberty, 46 sg13g2_dfrbpq_1 at 32.768 kHz: about 40 nA of clock and 20 nA of leakage against the
+       sequencer's 60 nA budget, more at the bench's 20 ns clock edge, which lies beyond the tables.
+     - Serious
+     - The 1000 nA is split as 850 nA for everything but the sequencer's cells and 150 nA for the cells. The bench
+       sets the clock's and inputs' edges (20 ns, a 12 ns slew from 20% to 80%), propagates the clock, and fails
+       when the clock or any flop pin is left unannotated. At 20 ns the flops' own clock inverters drew 168 nA, so
+       synthesis now puts one sg13g2_buf_1 at the clock input, whose current at the 20 ns edge comes from a
+       transistor run of that cell (8.6 nA, against 8.1 nA extrapolated by OpenSTA). OpenSTA adds the flops' clock
+       power groups with no condition on top of the state-dependent ones, so the figure is high by about 42 nA.
+     - ``sequencer_active_current`` at tt, and ``tests/test_sequencer_power.py`` on the report parser.
+   * - R29
+     - Fast, 70 C, en low after an overrange decision: three comparator output latches high drive the unpowered
+       sequencer's thin-oxide inputs, about 2 nA that the RTL view does not show.
+     - Serious
+     - ``power`` runs the synthesised sequencer on transistors with en low throughout, and starts the retention
+       latches at code 3 with over and valid and every comparator output high by .ic. The worst state costs 2.6 nA
+       at fast against every latch low.
+     - ``powerdown_current`` at fast, and own row ``powerdown_worst_state``, which fails a run that lost the state.
+   * - R30
+     - BOOTSTRAP_R30_CASE
+     - Serious
+     - BOOTSTRAP_R30_FIX
+     - BOOTSTRAP_R30_TEST
+   * - R31
+     - BOOTSTRAP_R31_CASE
+     - Minor
+     - BOOTSTRAP_R31_FIX
+     - BOOTSTRAP_R31_TEST
+   * - R32
+     - BOOTSTRAP_R32_CASE
+     - Serious
+     - BOOTSTRAP_R32_FIX
+     - BOOTSTRAP_R32_TEST
+   * - R33
+     - Whole IP powered down, fast, 70 C: 40 nA against 25 nA planned, 30 of it in the port switch's kit
+       sg13g2_buf_8 and sg13g2_buf_1 on vdd.
+     - Serious
+     - The port switches' drivers are inverters on hv devices, the ladder's foot switch an hv NMOS, and the sampler's
+       two kit inverters the block's own on hv devices. POWERDOWN_R33
+     - ``powerdown_current`` at fast.
