@@ -5,9 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 CHECKED := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all setup decision test unit signoff pending plots clean layout layout-plot crossings
+.PHONY: all setup decision test unit signoff pending plots clean layout layout-plot crossings margin
 
-all: cosim synth layout
+all: cosim synth layout margin
 
 include mk/logic.mk
 
@@ -23,6 +23,16 @@ $(LAYOUT): layout/sampler.tcl
 	rm -f $@
 	LAYOUT_OUT=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null > $(dir $@)magic.log 2>&1
 	@test -s $@ || { tail -20 $(dir $@)magic.log; echo "no $@ from layout/sampler.tcl" >&2; exit 1; }
+
+# The bootstrap rows run on the drawn core's extraction (signoff's own, capacitance only) with 20 fF more
+# from each net that rises at the start to pgate, which holds the top-gate device off.
+MARGIN := build/margin/sampler_margin.sp
+margin: $(MARGIN)
+
+$(MARGIN): $(LAYOUT) spice/sampler.sp scripts/margin_copy.py
+	$(SIGNOFF) extract signoff/sampler.toml sampler
+	$(PYTHON) scripts/margin_copy.py build/extracted/sampler.spice $@ --cell sampler --name sampler_margin \
+	  --couple pgate:gate,top --cap 20f
 
 # layout picture for the docs, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -76,12 +86,12 @@ plots:
 
 # each block's shortest bench once at the crossed corners, outside CI; two runs at a time
 CROSSING_CONFIG := crossings/bukvos_crossings.toml
-CROSSING_CASES := ss_cold_low ff_hot_low ss_hot_low ff_cold_high ss_passives_bcs ff_passives_wcs
-CROSSING_BENCHES := droop port_switch ota bias comparator ladder logic_power
+CROSSING_CASES := ss_cold_low ff_hot_low ss_hot_low ff_cold_high sf_cold_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := droop bootstrap port_switch ota bias comparator ladder logic_power
 CROSSING_RUNS := build/crossings
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),$(CROSSING_RUNS)/$(bench)/$(case).log))
 
-crossings: $(LAYOUT)
+crossings: $(LAYOUT) $(MARGIN)
 	rm -rf $(CROSSING_RUNS)
 	$(MAKE) --no-print-directory -j 2 $(CROSSING_LOGS)
 	$(PYTHON) scripts/crossings.py $(CROSSING_RUNS) --config $(CROSSING_CONFIG) \

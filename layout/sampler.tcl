@@ -6,13 +6,13 @@ set unit 18.2
 array set device {
     switch        {sg13_hv_nmos 0.4 2}
     charge_bottom {sg13_hv_nmos 1 0.45}
-    charge_top    {sg13_hv_pmos 1 1}
+    charge_top    {sg13_hv_pmos 2 1}
     input         {sg13_hv_nmos 1 0.45}
     top_gate      {sg13_hv_pmos 1 0.45}
     gate_off      {sg13_hv_nmos 2 1}
-    pgate_up      {sg13_hv_pmos 0.3 0.45}
+    pgate_hold    {sg13_hv_pmos 1 0.45}
     pgate_down    {sg13_hv_nmos 0.3 0.45}
-    kick          {sg13_hv_nmos 0.3 0.45}
+    kick          {sg13_hv_nmos 1 0.45}
     reset_vs      {sg13_hv_nmos 0.3 1}
     reset_zero    {sg13_lv_nmos 0.3 0.5}
     reset_follow  {sg13_lv_nmos 0.3 0.5}
@@ -111,14 +111,14 @@ proc pads {name x y} {
 
 # cap_cmim array
 
-# unit roles on the grid: A is C_A, H a unit of C_H, B a unit of C_B, K the boost capacitor, D a dummy
+# unit roles on the grid: A is C_A, H a unit of C_H, B a unit of C_B, K a boost capacitor unit, D a dummy
 set rows {
      2 {D D D D D}
      1 {D H H B D}
      0 {D B A H D}
     -1 {D D B D D}
-    -2 {D K H D D}
-    -3 {D D D D D}
+    -2 {K K H D D}
+    -3 {K D D D D}
 }
 set dummies 0
 foreach {row roles} $rows {
@@ -161,12 +161,19 @@ stack $spine 6 4 5
 vwire m4 $spine -89.4 24.9 1.0
 hwire m4 [expr {$spine - 0.5}] 24.9 -12.2 1.0
 
-# boost capacitor: top plate down the channel left of it, bottom plate below it on Metal4
-rect m6 -37.4 -52 [expr {-$pitch - $plate + 0.5}] -44
+# boost capacitor: top plates on the channel left of the core unit, bottom plates on Metal4 below
+rect m6 [expr {-2 * $pitch + $plate - 0.5}] -52 [expr {-$pitch - $plate + 0.5}] -44
 vwire m6 -36.5 -87.9 -44 1.8
 rect m5 -25.4 -62 -23.4 [expr {-48.8 - $bottom_plate + 0.5}]
 stack -24.4 -61.3 4 5
 vwire m4 -24.4 -90.5 -61.3 1.0
+
+# two more units in the ring left of it, bottom plates joined across the channel between them
+rect m6 [expr {-2 * $pitch + $plate - 0.5}] -75.2 -36.0 -71.2
+rect m5 -50.3 [expr {-3 * $pitch + $bottom_plate - 0.5}] -47.3 [expr {-2 * $pitch - $bottom_plate + 0.5}]
+rect m5 -49.8 -85.0 -47.8 [expr {-3 * $pitch - $bottom_plate + 0.5}]
+stack -48.8 -84.5 4 5
+hwire m4 -49.3 -23.9 -84.5 1.0
 
 # strap across the channel to the right of or above a unit centre, from plate edge to plate edge
 proc strap {layer x y right edge half} {
@@ -208,9 +215,8 @@ foreach {row roles} $rows {
 
 # switch cluster below the array
 
-# The bootstrap starts only if Mkick pulls pgate below top faster than Mpgate_up holds it there.
-# Extracted at slow, 3 fF from gate to pgate was enough to stop it, so the two nets never run side by
-# side: a vss bus lies between them above and below the row, and pgate stays at the pmos end.
+# Coupling from gate to pgate works against the start and costs boost, so the two nets never run
+# side by side: a vss bus lies between them above and below the row, and pgate stays at the pmos end.
 set row_y -95.2
 set strip_y [expr {$row_y - 7.6}]
 set lower_bus [dict create]
@@ -288,7 +294,7 @@ proc row_width {entries} {
 # pmos on the boosted well, its tap, then the nmos, ending short of the vh spine;
 # name, left and right contacts, gate
 set pmos_row {
-    pgate_up      pgate  top    gate
+    pgate_hold    pgate  vdd    sample
     top_gate      gate   top    pgate
     charge_top    vdd    top    gate
 }

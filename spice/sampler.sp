@@ -8,18 +8,23 @@ Xinvert_reset mid_rst_b mid_rst vdd vss sg13g2_inv_1
 * sampling switch
 XMswitch pzp gate vh vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow and long: 2 pA from vh at Vgs = +0.1 V, ff 70 C; 5 us time constant on 2.4 pF is ample at 200 Hz
 
-* boost capacitor, one array unit
-XCboost top bottom cap_cmim w=18.2u l=18.2u ; 497 fF against about 15 fF on gate, so Vgs = 0.97 vdd
+* boost capacitor, three array units
+XCboost1 top bottom cap_cmim w=18.2u l=18.2u ; 1.5 pF, so Vgs stays above 0.9 vdd with 40 fF more on pgate and below 2.62 V at fast
+XCboost2 top bottom cap_cmim w=18.2u l=18.2u
+XCboost3 top bottom cap_cmim w=18.2u l=18.2u
 XMcharge_bottom bottom sample_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in far less than a clock
-XMcharge_top vdd gate top top sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, the highest node in either phase; L = 1 um leaks 1.1 pA off top at the peak (fast, 70 C), 5.5 pA at 0.45 um
+XMcharge_top vdd gate top top sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; well on top, the highest node in either phase; L = 1 um leaks 1.1 pA a micrometre off top at the peak (fast, 70 C), 5.5 pA at 0.45 um; W = 2 um recharges 1.5 pF within 100 ns at slow
 XMinput bottom gate pzp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; puts the capacitor under the input in track
 
 * gate drive
+* pgate holds Mtop_gate off in hold. Mpgate_hold lets go of it as sample rises, before Mkick pulls it down,
+* so the start is no race. It also takes pgate to vdd as sample falls, against any coupling from the
+* falling gate and top, so the turn-off does not hang with Mtop_gate on.
 XMtop_gate gate pgate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate rises in tens of ns
 XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outdrives Mtop_gate so the gate falls while Mtop_gate is still on; L = 1 um leaks 1.3 pA at 2.44 V (fast, 70 C), 15 pA at 0.45 um
-XMpgate_up pgate gate top top sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds Mtop_gate off in hold
+XMpgate_hold pgate sample vdd top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, so pgate above vdd in track reverse-biases nothing; pgate up within 10 ns at sf, 0 C
 XMpgate_down pgate gate bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps Mtop_gate at Vgs = -vdd in track
-XMkick pgate sample bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts the track phase before the gate is up
+XMkick pgate sample bottom vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts the track phase before the gate is up, with 40 fF more on pgate
 
 * hold capacitor, C_H = 4 units
 XChold1 vh vss cap_cmim w=18.2u l=18.2u ; unit of the array, 500 fF
@@ -33,7 +38,7 @@ XClower1 vs vss cap_cmim w=18.2u l=18.2u
 XClower2 vs vss cap_cmim w=18.2u l=18.2u
 XClower3 vs vss cap_cmim w=18.2u l=18.2u
 
-* dummy ring around the 3 by 4 core, and the three dummies inside it
+* dummy ring around the 3 by 4 core, less two boost units at its lower left, and the three dummies inside it
 XCdummy1 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy2 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy3 vss vss cap_cmim w=18.2u l=18.2u
@@ -53,8 +58,6 @@ XCdummy16 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy17 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy18 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy19 vss vss cap_cmim w=18.2u l=18.2u
-XCdummy20 vss vss cap_cmim w=18.2u l=18.2u
-XCdummy21 vss vss cap_cmim w=18.2u l=18.2u
 
 * vs reset to zero, a T switch whose middle node follows vbuf while open
 * zero is the ladder's tap at V_REF/6, inside the buffer's input range at every corner, so the buffer

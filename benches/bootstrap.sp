@@ -1,0 +1,85 @@
+* bootstrap: boosted switch Vgs over vdd at the start in RESET, at the peak and after restarts with pzp high
+.include ../spice/ota.sp
+.include ../spice/bias.sp
+.include ../spice/ladder.sp
+.include ../spice/comparator.sp
+.param amplitude=1.30 frequency=200 capacitance=22n
+.param close=100u crossing=2.4m peak={crossing+0.5/frequency}
+.param restart_clock={peak+30.5u} reopen={restart_clock+40u} restart_short={reopen+100n}
+.param settle=20u
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* reference ladder, which also sets the vs reset level
+Vreference reference 0 0.6
+Rreference reference vref 10k
+Xladder vref zero tap_low tap_mid tap_high vdd 0 vdd 0 ladder
+
+* harvester released at an upward zero crossing, pzn grounded
+* The current stops at the peak, where it is zero anyway, so pzp stays at 2*V_OC for the restarts.
+Bpiezo 0 pzp I=(time > crossing && time < peak) ?
++ amplitude*3.14159265*frequency*capacitance*sin(6.28318531*frequency*(time-crossing)) : 0
+Cpiezo pzp 0 {capacitance}
+
+* phases through kit inverters
+* The switch closes 2.3 ms before the release with pzp grounded, as in RESET, and opens at the peak.
+* It then closes again with pzp at 2*V_OC after one clock and after 100 ns of hold.
+Vsample sample_source 0 PWL(0 0 {close} 0 {close+10n} {vdd} {peak} {vdd} {peak+10n} 0
++ {restart_clock} 0 {restart_clock+10n} {vdd} {reopen} {vdd} {reopen+10n} 0
++ {restart_short} 0 {restart_short+10n} {vdd})
+Rsample sample_source sample_in 1k
+Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
+Xsample_b sample sample_b vdd 0 sg13g2_inv_1
+Vreset reset_source 0 PWL(0 {vdd} {crossing} {vdd} {crossing+10n} 0)
+Rreset reset_source reset_in 1k
+Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
+Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
+
+* sampler margin copy, loaded by the buffer and its comparators
+Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler_margin
+Xbias vdd nbias pbias vdd 0 bias
+Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
+Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
+Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
+Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
+XCload vbuf 0 cap_cmim w=18.2u l=18.2u
+
+.csparam stop={restart_short+settle+10u}
+.csparam time_peak={peak-1u}
+.csparam time_clock={restart_clock+settle}
+.csparam time_short={restart_short+settle}
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+save v(pzp) v(sample) v(xsampler.gate) v(xsampler.top) v(xsampler.bottom) v(xsampler.pgate)
+set worst = 10
+foreach level 0.26 1.30
+  alterparam amplitude=$level
+  reset
+  tran 1u $&stop 0 10u
+  let drive = v(xsampler.gate) - v(pzp)
+  let gate_top = -1
+  let drive_peak = -1
+  let drive_clock = -1
+  let drive_short = -1
+  meas tran drive_peak find drive at=$&time_peak
+  meas tran drive_clock find drive at=$&time_clock
+  meas tran drive_short find drive at=$&time_short
+  meas tran gate_top max v(xsampler.gate)
+  let ratio_peak = drive_peak / supply
+  let ratio_clock = drive_clock / supply
+  let ratio_short = drive_short / supply
+  echo "level $level: Vgs/vdd $&ratio_peak at the peak, $&ratio_clock after the one-clock restart, $&ratio_short after the 100 ns restart; gate at most $&gate_top V"
+  let lowest = min(ratio_peak, min(ratio_clock, ratio_short))
+  if lowest lt $worst
+    set worst = "$&lowest"
+  end
+end
+
+* worst boosted Vgs over vdd, at both peaks and after every restart
+let vgs_ratio = $worst
+print vgs_ratio
+.endc
+.end
