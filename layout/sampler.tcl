@@ -16,19 +16,19 @@ array set device {
     reset_vs      {sg13_hv_nmos 0.3 1}
     reset_zero    {sg13_lv_nmos 0.3 0.5}
     reset_follow  {sg13_lv_nmos 0.3 0.5}
+    invert_sample_n {sg13_hv_nmos 0.5 0.45}
+    invert_sample_p {sg13_hv_pmos 1 0.45}
+    invert_reset_n  {sg13_hv_nmos 0.3 0.45}
+    invert_reset_p  {sg13_hv_pmos 0.6 0.45}
 }
 
 set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/sampler.gds"}]
-set kit_cells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 # array pitch and plate edges, from the centre of a unit
 set pitch 24.4
 set plate 8.9
 set bottom_plate 9.7
 
-# the kit's inverter, read with its layers kept
-gds readonly true
-gds read $kit_cells
 cellname create sampler
 load sampler
 
@@ -225,7 +225,7 @@ foreach net {sample sample_b pgate vss gate} step {1.68 2.68 3.68 4.68 5.68} {
     dict set lower_bus $net [expr {$strip_y + $step}]
 }
 set level [expr {$row_y + 2.2}]
-foreach net {pgate vss gate pzp bottom vh vdd top} {
+foreach net {pgate vss gate pzp bottom vh vdd top sample_b} {
     dict set upper_bus $net $level
     set level [expr {$level + 1.0}]
 }
@@ -240,20 +240,6 @@ proc reach {dictionary net x} {
     } else {
         dict set extents $net [list $x $x]
     }
-}
-
-# kit inverter with its input and output on the lower buses and vdd on the upper one
-proc inverter {name x y input output lower lower_name upper upper_name} {
-    upvar $lower_name lower_reach $upper_name upper_reach
-    getcell sg13g2_inv_1 child 0 0 parent [um $x] [um $y]
-    identify $name
-    stack [expr {$x + 0.4675}] [dict get $lower $input] 1 2
-    stack [expr {$x + 0.97}] [dict get $lower $output] 1 2
-    reach lower_reach $input [expr {$x - 0.5}]
-    reach lower_reach $output [expr {$x + 0.97}]
-    vwire m1 [expr {$x + 0.72}] [expr {$y + 3.78}] [expr {[dict get $upper vdd] + 0.2}] 0.3
-    stack [expr {$x + 0.72}] [dict get $upper vdd] 1 2
-    reach upper_reach vdd [expr {$x + 0.72}]
 }
 
 # a row of MOS from x in a direction (1 right, -1 left), each with its contacts wired up to the
@@ -291,6 +277,22 @@ proc row_width {entries} {
     return $width
 }
 
+# pmos in an n-well of their own, tied to a net on the buses above: the tap sits at the right end and
+# the row runs leftwards from it; returns the well's left edge
+proc nwell_row {right y net entries upper lower upper_name lower_name} {
+    upvar $upper_name upper_reach $lower_name lower_reach
+    set tap_x [expr {$right - 1.3}]
+    set left [expr {$tap_x - 0.3 - [row_width $entries] - 1.0}]
+    wire_row [expr {$left + 1.0}] 1 $y $entries $upper $lower upper_reach lower_reach
+    rect nwell $left [expr {$y - 1.6}] $right [expr {$y + 1.2}]
+    rect hvnsd [expr {$tap_x - 0.3}] [expr {$y - 0.3}] [expr {$tap_x + 0.3}] [expr {$y + 0.3}]
+    square hvnsc $tap_x $y 0.08
+    vwire m1 $tap_x [expr {$y - 0.15}] [expr {[dict get $upper $net] + 0.2}] 0.3
+    stack $tap_x [dict get $upper $net] 1 2
+    reach upper_reach $net $tap_x
+    return $left
+}
+
 # pmos on the boosted well, its tap, then the nmos, ending short of the vh spine;
 # name, left and right contacts, gate
 set pmos_row {
@@ -322,19 +324,32 @@ vwire m1 $tap_x [expr {$row_y - 0.15}] [expr {[dict get $upper_bus top] + 0.2}] 
 stack $tap_x [dict get $upper_bus top] 1 2
 reach upper_reach top $tap_x
 
-# inverter for sample_b left of the well, and a substrate tie strip joined to its ground rail
-set inverter_x [expr {$well_left - 5.0}]
+# inverter for sample_b left of the well, on hv devices: its pmos has an n-well of its own on vdd
+set x [wire_row [expr {$well_left - 3.0}] -1 $row_y {
+    invert_sample_n sample_b vss sample
+} $upper_bus $lower_bus upper_reach lower_reach]
+set inverter_well_right [expr {$x - 2.0}]
+set inverter_well_left [nwell_row $inverter_well_right $row_y vdd {
+    invert_sample_p sample_b vdd sample
+} $upper_bus $lower_bus upper_reach lower_reach]
+set link_x [expr {$well_left - 1.5}]
+stack $link_x [dict get $upper_bus sample_b] 2 3
+stack $link_x [dict get $lower_bus sample_b] 2 3
+vwire m3 $link_x [dict get $lower_bus sample_b] [dict get $upper_bus sample_b] 0.4
+reach upper_reach sample_b $link_x
+reach lower_reach sample_b $link_x
+
+# substrate tie strip under the row, joined to the vss bus at its left end
+set inverter_x [expr {$inverter_well_left - 1.5}]
 rect psd [expr {$inverter_x + 1.2}] [expr {$strip_y - 0.3}] $row_end [expr {$strip_y + 0.3}]
 for {set x [expr {$inverter_x + 2.0}]} {$x < $row_end - 0.2} {set x [expr {$x + 0.5}]} {
     square psc $x $strip_y 0.08
 }
 hwire m1 [expr {$inverter_x - 0.6}] $row_end $strip_y 0.44
-
-inverter invert_sample $inverter_x $strip_y sample sample_b $lower_bus lower_reach $upper_bus upper_reach
 vwire m1 [expr {$inverter_x - 0.6}] [expr {$strip_y - 0.22}] [expr {[dict get $upper_bus vss] + 0.2}] 0.3
-hwire m1 [expr {$inverter_x - 0.75}] $inverter_x $strip_y 0.44
 stack [expr {$inverter_x - 0.6}] [dict get $upper_bus vss] 1 2
 reach upper_reach vss [expr {$inverter_x - 0.6}]
+reach lower_reach sample [expr {$inverter_x - 0.5}]
 
 # the array's nets onto the buses
 stack $spine [dict get $upper_bus vh] 2 4
@@ -362,7 +377,7 @@ foreach net {gate pgate vss} x [list $row_end [expr {$well_right + 1.5}] [expr {
 set reset_y -12.2
 set reset_strip_y -16.4
 set reset_lower [dict create mid_rst [expr {$reset_strip_y + 1.68}] mid_rst_b [expr {$reset_strip_y + 2.68}]]
-set reset_upper [dict create reset_middle -10.8 zero -9.8 vbuf -8.8 vdd -7.8]
+set reset_upper [dict create reset_middle -10.8 zero -9.8 vbuf -8.8 vdd -7.8 mid_rst_b -6.8 vss -5.8]
 set reset_upper_reach [dict create]
 set reset_lower_reach [dict create]
 set x [wire_row [expr {[lindex $vs_end 0] - 1.5}] -1 $reset_y {
@@ -381,14 +396,30 @@ lassign [pads reset_vs $reset_vs_x $reset_y] left_x right_x pad_y
 rect m1 [expr {$right_x - 0.13}] [expr {$pad_y - 0.08}] [lindex $vs_end 0] [expr {$pad_y + 0.2}]
 stack {*}$vs_end 1 6
 
-# inverter for mid_rst_b, substrate ties and ground from the array
-set reset_inverter_x [expr {$x - 2.0 - 1.44}]
-inverter invert_reset $reset_inverter_x $reset_strip_y mid_rst mid_rst_b $reset_lower reset_lower_reach \
-    $reset_upper reset_upper_reach
-set tie_left [expr {$reset_inverter_x + 1.7}]
+# inverter for mid_rst_b on hv devices, clear of the thin-oxide pair, its pmos in an n-well on vdd
+set x [wire_row [expr {$x - 2.0}] -1 $reset_y {
+    invert_reset_n mid_rst_b vss mid_rst
+} $reset_upper $reset_lower reset_upper_reach reset_lower_reach]
+set reset_well_left [nwell_row [expr {$x - 2.0}] $reset_y vdd {
+    invert_reset_p mid_rst_b vdd mid_rst
+} $reset_upper $reset_lower reset_upper_reach reset_lower_reach]
+set reset_link_x [expr {$reset_well_left - 1.0}]
+stack $reset_link_x [dict get $reset_upper mid_rst_b] 2 3
+stack $reset_link_x [dict get $reset_lower mid_rst_b] 2 3
+vwire m3 $reset_link_x [dict get $reset_lower mid_rst_b] [dict get $reset_upper mid_rst_b] 0.4
+reach reset_upper_reach mid_rst_b $reset_link_x
+reach reset_lower_reach mid_rst_b $reset_link_x
+
+# substrate ties and ground from the array
+set reset_inverter_x [expr {$reset_link_x - 1.5}]
+set tie_left [expr {$reset_inverter_x + 1.2}]
 rect psd $tie_left [expr {$reset_strip_y - 0.3}] -62.0 [expr {$reset_strip_y + 0.3}]
-for {set x [expr {$tie_left + 0.3}]} {$x < -62.1} {set x [expr {$x + 0.5}]} {square psc $x $reset_strip_y 0.08}
-hwire m1 [expr {$reset_inverter_x + 1.0}] -61.0 $reset_strip_y 0.44
+for {set x [expr {$tie_left + 0.8}]} {$x < -62.1} {set x [expr {$x + 0.5}]} {square psc $x $reset_strip_y 0.08}
+hwire m1 [expr {$reset_inverter_x - 0.6}] -61.0 $reset_strip_y 0.44
+vwire m1 [expr {$reset_inverter_x - 0.6}] [expr {$reset_strip_y - 0.22}] [expr {[dict get $reset_upper vss] + 0.2}] 0.3
+stack [expr {$reset_inverter_x - 0.6}] [dict get $reset_upper vss] 1 2
+reach reset_upper_reach vss [expr {$reset_inverter_x - 0.6}]
+reach reset_lower_reach mid_rst [expr {$reset_inverter_x - 0.5}]
 rect m5 -61.5 -17.4 [expr {-2 * $pitch - $bottom_plate + 0.5}] -15.4
 stack -61.0 $reset_strip_y 1 5
 set port_x [expr {$reset_inverter_x - 1.5}]

@@ -1,9 +1,11 @@
 * sampler: bootstrapped hv sampling switch, hold and 1/4 divider array, vs reset
 .subckt sampler pzp vh vs sample mid_rst zero vbuf vdd vss
 
-* phase inverters
-Xinvert_sample sample_b sample vdd vss sg13g2_inv_1
-Xinvert_reset mid_rst_b mid_rst vdd vss sg13g2_inv_1
+* phase inverters on hv devices, which leak pA where a kit inverter leaks nA at fast, 70 C
+XMinvert_sample_p sample_b sample vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sample_b edge within 1 ns into Mgate_off and Mcharge_bottom at slow
+XMinvert_sample_n sample_b sample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the pmos
+XMinvert_reset_p mid_rst_b mid_rst vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives one thin-oxide gate
+XMinvert_reset_n mid_rst_b mid_rst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
 * sampling switch
 XMswitch pzp gate vh vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow and long: 2 pA from vh at Vgs = +0.1 V, ff 70 C; 5 us time constant on 2.4 pF is ample at 200 Hz
