@@ -9,6 +9,7 @@ from pathlib import Path
 
 BLOCKS = {
     "droop": "sampler",
+    "bootstrap": "sampler",
     "port_switch": "port_switch",
     "ota": "ota",
     "bias": "bias",
@@ -19,6 +20,7 @@ BLOCKS = {
 
 MAIN_FIGURES = {
     "droop": ["droop_mv", "pzp_lowest"],
+    "bootstrap": ["vgs_ratio", "gate_top"],
     "port_switch": ["discharge_clocks", "electrode_min_v"],
     "ota": ["phase_margin_deg", "unity_gain_hz", "dc_gain_db", "supply_na", "gate_current_pa", "settling_us"],
     "bias": ["startup_us", "bias_na", "off_na"],
@@ -177,7 +179,8 @@ def document(runs, rows, cases_table, commit, date, notes=""):
         "as its corners. Every row on a bench here is judged at each case by `signoff sim`, including rows that the locked",
         "configuration holds to one corner.",
         "",
-        f"This is a schematic run, with the sampler as its extracted layout in the droop bench, made on commit {commit}",
+        "This is a schematic run, with the sampler as its extracted layout in the droop bench and as its margin copy",
+        f"(the extraction with 20 fF more from gate and top to pgate) in the bootstrap bench, made on commit {commit}",
         f"on {date}. The table is written by scripts/crossings.py from the lines that each run printed.",
         "",
         *cases_table,
