@@ -34,6 +34,66 @@ runs at the corner named.
   fixed capacitance. Both devices now have L = 1 um (1.3 and 1.1 pA), and the boost at the peak is at least
   1.200 V at fast (0.91 vdd). Slope and deviation moved by less than 0.01% at every corner.
 
+- **The bootstrap started on a race.** When sample rose, Mkick (hv NMOS, 0.3/0.45) pulled pgate down to bottom
+  while Mpgate_up (hv PMOS, 0.3/0.45, gate on the gate node, still low) held pgate at top. The current of that fight
+  ran into bottom, which nothing holds once Mcharge_bottom lets go, so bottom crept up, Mkick lost its drive and the
+  gate never rose. On the extracted core this took only 5 fF between gate and pgate at slow (Layout, below), and the
+  skewed corner (slow NMOS, fast PMOS, 1.08 V, 0 C) is worse still, as both the start and the turn-off set an NMOS
+  against a PMOS. benches/bootstrap.sp, run on the old circuit with 20 fF from gate and from top to pgate
+  (schematic, slow), never lifted the gate above 0.10 V. A wider Mkick (1/0.45) against Mpgate_up as a weak keeper
+  (0.3/3) did start, but then the turn-off hung (next item), so the keeper went altogether. pgate is now held in
+  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd with its gate on sample and its well on top. It turns off on
+  the same edge of sample that turns Mkick on, so Mkick pulls pgate to bottom against nothing but leakage, whatever
+  the coupling. In hold pgate sits at vdd, which is also top's level there, so Mtop_gate is off. In track pgate
+  follows bottom, and at 2·V_OC = 1.30 V and vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold
+  on. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
+- **A weak keeper hung the turn-off.** With the margin copy's 20 fF, the falling gate and top dragged pgate to
+  -0.4 V when sample fell. Mtop_gate then stayed on against Mgate_off, top sat at 0.63 V instead of vdd, and the
+  0.3/3 keeper, with its gate only 0.6 V below top, could not lift pgate. A restart after a 100 ns hold then gave
+  Vgs of 0.46 vdd at slow and 0.37 vdd at the skewed corner (bootstrap bench, schematic margin copy). Mpgate_hold
+  pulls pgate to vdd as soon as sample falls, so the gate is at 0 V within 10 ns and top back at vdd at the skewed
+  corner.
+- **The margin coupling costs boost charge.** pgate swings from vdd in hold to bottom in track while the gate swings
+  from 0 to top, so 20 fF from gate to pgate takes 2·vdd·20 fF from the boost capacitor, and 20 fF from top
+  another vdd·20 fF. With one unit (497 fF) that alone holds Vgs near 0.87 vdd, and the schematic margin copy gave
+  0.86 to 0.87 vdd at slow and at the skewed corner with the start already fixed. Two units gave 0.886 vdd on the
+  extracted margin copy. The boost capacitor is now three units (1.5 pF), which gives 0.926 vdd at worst (table
+  below). It cannot grow further, as the gate at 1.30 V must stay below 2.62 V at fast: the transfer bench on the
+  extracted core reads a boost of 1.273 V (0.964 vdd) just before the peak at fast, so the gate sits at 2.573 V
+  there before any switch-off overshoot.
+- **Three units took longer than 100 ns to recharge.** With Mcharge_top at 1/1, top came back only to 1.058 V of
+  1.08 V in the 100 ns hold at slow, and the restart after it read 0.915 vdd on the extracted margin copy. At 2/1
+  it reads 0.926 vdd. Its leakage doubles to about 2.2 pA at the peak at fast, on three times the capacitance.
+- **The boost leaks up at fast before the release.** While pzp is grounded in RESET, top sits below vdd and
+  Mcharge_top, with only 0.1 V of Vsg, leaks into it. With two units on the margin copy at fast the boost rose
+  from 1.222 to 1.262 V between the start and the release. The ratio at the peak is therefore above that of a
+  restart at fast, where the charge sharing has just happened.
+- **The kit's inverters leaked 2.5 nA while powered down** (fast, 70 C, R33). sample_b and mid_rst_b now come from
+  the block's own inverters on hv devices, as in the comparator and logic_power. The sample_b inverter (PMOS 1/0.45,
+  NMOS 0.5/0.45) drives Mgate_off and Mcharge_bottom, and the bootstrap bench's turn-off and restarts above are
+  with it in place.
+
+The bootstrap bench runs the sampler alone on its margin copy (Layout, below), with the buffer as its load as the
+transfer bench has it, and the phases from PWL sources through 1 kOhm and two kit inverters. The switch closes in
+RESET with pzp grounded, 2.3 ms before the release, and opens at the peak. pzp then stays at 2·V_OC, and the switch
+closes again after one clock (30.5 us) of hold, opens 40 us later and closes after 100 ns. The bench prints Vgs over
+vdd 1 us before the peak and 20 us after each restart, for 2·V_OC of 0.26 and 1.30 V, and the worst of the six as
+vgs_ratio. Each figure below is that worst, with the sampler as its extracted margin copy and every other block a
+schematic.
+
+| run | corner | vgs_ratio | worst case |
+|---|---|---|---|
+| `signoff sim signoff/bukvos.toml bootstrap --corner tt` | tt | TT_RATIO | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner slow` | slow | SLOW_RATIO | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner fast` | fast | FAST_RATIO | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner slow --samples 30` | slow, 30 samples | MC_RATIO | lowest sample, MC_SAMPLE |
+| `signoff sim crossings/bukvos_crossings.toml bootstrap --corner sf_cold_low` | sf, 1.08 V, 0 C | SF_RATIO | 1.30 V, restart after 100 ns |
+
+With the new circuit the transfer and droop rows moved little (`signoff sim signoff/bukvos.toml transfer --corner
+slow` and `--corner fast`, `droop --corner fast`, sampler extracted): slope error -0.304% at slow and -0.348% at
+fast, deviation 0.0043% and 0.0010% of full scale, droop 1.59 mV at fast. The boost just before the peak at 1.30 V
+is 1.049 V at slow (0.971 vdd) and 1.273 V at fast (0.964 vdd), against 1.200 V at fast before.
+
 ## Port switches
 
 - **Equal port switches drive the low electrode below ground.** Cp's discharge current through the high electrode's
@@ -328,6 +388,22 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
   pmos end with its own Metal3 link in the well gap. Extraction gives 0.72 fF, and the same test on the new netlist
   boosts up to 4 fF and fails at 5 fF. The start-up margin on pgate at slow is therefore a few femtofarads, which
   the schematic's 1 fF estimate did not show.
+- **The start no longer rests on that coupling.** Since Mpgate_hold lets go of pgate as sample rises (Sampler,
+  above), the gate to pgate coupling costs boost charge but cannot stop the start. Extraction now gives 0.50 fF
+  from gate to pgate and 0.62 fF from top to pgate. The bootstrap rows run on a margin copy of the drawn core that
+  `make margin` writes to build/margin/sampler_margin.sp. It takes the extraction that signoff itself simulates
+  (`signoff extract signoff/sampler.toml sampler`: Magic, capacitance only, with the schematic's net names from
+  the match), renames it sampler_margin, and adds 20 fF from gate and 20 fF from top to pgate
+  (scripts/margin_copy.py, which fails if a net lost its name).
+- **Boost units in the ring.** The two new boost units take the ring's lower left corner and the place above it,
+  (-2, -3) and (-2, -2), beside the channel that already carries top on TopMetal1, so their top plates join it with
+  short tabs. Their bottom plates are strapped across the channel between them on Metal5 and meet the first unit's
+  bottom on Metal4 below the array. They touch only ring dummies and each other, so the core and its centroid are
+  unchanged, and 19 dummies remain. The ring dummies keep their vss straps through (-2, -1).
+- **Own inverters.** Each hv inverter's PMOS sits in an n-well of its own on vdd with its own tap, clear of the
+  boosted well and of the thin-oxide reset pair, and its output reaches the gate buses below the row through a
+  Metal3 link from a bus above it. The kit's cell library is no longer read. The drawn core grew from 22538 to
+  24438 um² (signoff's area figure), zero DRC errors and an LVS match (`signoff run signoff/sampler.toml`).
 - **vs carries more than its 10 fF budget in the extraction.** Magic gives vs 20.2 fF to vss and 5.9 fF to vh,
   and only 0.04 fF to mid_rst and reset_middle together, and nothing to gate, top, bottom or the sample lines. A
   lone unit extracted with the kit's Magic technology (outside signoff) shows 1.8 fF from the top plate's edge to
@@ -344,3 +420,4 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
 | `signoff sim signoff/bukvos.toml transfer --corner tt`, `droop --corner fast`, before the sampler's layout key was set | schematic with wire loads | -0.447 (tt) | 0.00015 (tt) | 1.47 (fast) |
 | the same two runs with the sampler's layout key | sampler extracted, other blocks schematic | -0.305 (tt) | 0.00029 (tt) | 1.59 (fast) |
 | `signoff run signoff/sampler.toml` | sampler extracted, other blocks schematic | -0.305 (tt), -0.299 (slow), -0.338 (fast) | | |
+| with three boost units, Mpgate_hold and the block's own inverters: `signoff run signoff/sampler.toml` for the slope, `signoff sim signoff/bukvos.toml transfer --corner slow` and `--corner fast`, `droop --corner fast` | sampler extracted, other blocks schematic | -0.311 (tt), -0.304 (slow), -0.348 (fast) | 0.0043 (slow), 0.0010 (fast) | 1.59 (fast) |
