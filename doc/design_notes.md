@@ -60,7 +60,11 @@ runs at the corner named.
   extracted margin copy. The boost capacitor is now three units (1.5 pF), which gives 0.926 vdd at worst (table
   below). It cannot grow further, as the gate at 1.30 V must stay below 2.62 V at fast: the transfer bench on the
   extracted core reads a boost of 1.273 V (0.964 vdd) just before the peak at fast, so the gate sits at 2.573 V
-  there before any switch-off overshoot.
+  there before any switch-off overshoot. The arbiter run at 1.30 V, one clock after an upward crossing (`signoff
+  sim signoff/bukvos.toml arbiter --corner tt --at amplitude=1.30 --at start_offset=30.52e-6`, and the same at
+  `--corner fast`, sampler extracted), reads a gate peak of 2.468 V at tt and 2.581 V at fast, against 2.426 and
+  2.523 V with one unit, with the right code and latency. At 3.0 V (`--at amplitude=3.0`) the largest
+  terminal-pair voltage is unchanged, 3.239 V at tt and 3.250 V at fast.
 - **Three units took longer than 100 ns to recharge.** With Mcharge_top at 1/1, top came back only to 1.058 V of
   1.08 V in the 100 ns hold at slow, and the restart after it read 0.915 vdd on the extracted margin copy. At 2/1
   it reads 0.926 vdd. Its leakage doubles to about 2.2 pA at the peak at fast, on three times the capacitance.
@@ -83,11 +87,11 @@ schematic.
 
 | run | corner | vgs_ratio | worst case |
 |---|---|---|---|
-| `signoff sim signoff/bukvos.toml bootstrap --corner tt` | tt | TT_RATIO | 1.30 V, restart after 100 ns |
-| `signoff sim signoff/bukvos.toml bootstrap --corner slow` | slow | SLOW_RATIO | 1.30 V, restart after 100 ns |
-| `signoff sim signoff/bukvos.toml bootstrap --corner fast` | fast | FAST_RATIO | 1.30 V, restart after 100 ns |
-| `signoff sim signoff/bukvos.toml bootstrap --corner slow --samples 30` | slow, 30 samples | MC_RATIO | lowest sample, MC_SAMPLE |
-| `signoff sim crossings/bukvos_crossings.toml bootstrap --corner sf_cold_low` | sf, 1.08 V, 0 C | SF_RATIO | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner tt` | tt | 0.9292 | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner slow` | slow | 0.9265 | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner fast` | fast | 0.9260 | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner slow --samples 30` | slow, 30 samples | 0.9259 (0.9259 to 0.9272) | lowest sample, sample 17 |
+| `signoff sim crossings/bukvos_crossings.toml bootstrap --corner sf_cold_low` | sf, 1.08 V, 0 C | 0.9256 | 1.30 V, restart after 100 ns |
 
 With the new circuit the transfer and droop rows moved little (`signoff sim signoff/bukvos.toml transfer --corner
 slow` and `--corner fast`, `droop --corner fast`, sampler extracted): slope error -0.304% at slow and -0.348% at
