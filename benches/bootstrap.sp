@@ -22,19 +22,18 @@ Bpiezo 0 pzp I=(time > crossing && time < peak) ?
 + amplitude*3.14159265*frequency*capacitance*sin(6.28318531*frequency*(time-crossing)) : 0
 Cpiezo pzp 0 {capacitance}
 
-* phases through kit inverters
+* phases from sources with 10 ns edges through 1 kOhm
 * The switch closes 2.3 ms before the release with pzp grounded, as in RESET, and opens at the peak.
-* It then closes again with pzp at 2*V_OC after one clock and after 100 ns of hold.
+* It then closes again with pzp at 2*V_OC after one clock and after 100 ns of hold. A turn-off that
+* leaves Mtop_gate on drains top, which the restart after 100 ns shows.
+* Kit inverters between source and sampler, as in the transfer bench, stopped ngspice on their edges in
+* 3 of 30 mismatch samples at ss, 1.08 V, 70 C ("Timestep too small"), so the sources drive the ports.
 Vsample sample_source 0 PWL(0 0 {close} 0 {close+10n} {vdd} {peak} {vdd} {peak+10n} 0
 + {restart_clock} 0 {restart_clock+10n} {vdd} {reopen} {vdd} {reopen+10n} 0
 + {restart_short} 0 {restart_short+10n} {vdd})
-Rsample sample_source sample_in 1k
-Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
-Xsample_b sample sample_b vdd 0 sg13g2_inv_1
+Rsample sample_source sample 1k
 Vreset reset_source 0 PWL(0 {vdd} {crossing} {vdd} {crossing+10n} 0)
-Rreset reset_source reset_in 1k
-Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
-Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
+Rreset reset_source mid_rst 1k
 
 * sampler margin copy, loaded by the buffer and its comparators
 Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler_margin

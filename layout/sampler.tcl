@@ -18,6 +18,8 @@ array set device {
     reset_follow  {sg13_lv_nmos 0.3 0.5}
     invert_sample_n {sg13_hv_nmos 0.5 0.45}
     invert_sample_p {sg13_hv_pmos 1 0.45}
+    invert_late_n   {sg13_hv_nmos 0.5 0.45}
+    invert_late_p   {sg13_hv_pmos 1 0.45}
     invert_reset_n  {sg13_hv_nmos 0.3 0.45}
     invert_reset_p  {sg13_hv_pmos 0.6 0.45}
 }
@@ -221,11 +223,11 @@ set row_y -95.2
 set strip_y [expr {$row_y - 7.6}]
 set lower_bus [dict create]
 set upper_bus [dict create]
-foreach net {sample sample_b pgate vss gate} step {1.68 2.68 3.68 4.68 5.68} {
+foreach net {sample_late sample sample_b pgate vss gate} step {0.68 1.68 2.68 3.68 4.68 5.68} {
     dict set lower_bus $net [expr {$strip_y + $step}]
 }
 set level [expr {$row_y + 2.2}]
-foreach net {pgate vss gate pzp bottom vh vdd top sample_b} {
+foreach net {pgate vss gate pzp bottom vh vdd top sample_b sample_late} {
     dict set upper_bus $net $level
     set level [expr {$level + 1.0}]
 }
@@ -296,12 +298,12 @@ proc nwell_row {right y net entries upper lower upper_name lower_name} {
 # pmos on the boosted well, its tap, then the nmos, ending short of the vh spine;
 # name, left and right contacts, gate
 set pmos_row {
-    pgate_hold    pgate  vdd    sample
+    pgate_hold    pgate  vdd    sample_late
     top_gate      gate   top    pgate
     charge_top    vdd    top    gate
 }
 set nmos_row {
-    kick          pgate  bottom sample
+    kick          pgate  bottom sample_late
     pgate_down    pgate  bottom gate
     gate_off      gate   vss    sample_b
     charge_bottom bottom vss    sample_b
@@ -324,20 +326,24 @@ vwire m1 $tap_x [expr {$row_y - 0.15}] [expr {[dict get $upper_bus top] + 0.2}] 
 stack $tap_x [dict get $upper_bus top] 1 2
 reach upper_reach top $tap_x
 
-# inverter for sample_b left of the well, on hv devices: its pmos has an n-well of its own on vdd
+# inverters for sample_b and sample_late left of the well, on hv devices: their pmos have an n-well of
+# their own on vdd
 set x [wire_row [expr {$well_left - 3.0}] -1 $row_y {
-    invert_sample_n sample_b vss sample
+    invert_sample_n sample_b    vss sample
+    invert_late_n   sample_late vss sample_b
 } $upper_bus $lower_bus upper_reach lower_reach]
 set inverter_well_right [expr {$x - 2.0}]
 set inverter_well_left [nwell_row $inverter_well_right $row_y vdd {
-    invert_sample_p sample_b vdd sample
+    invert_late_p   sample_late vdd sample_b
+    invert_sample_p sample_b    vdd sample
 } $upper_bus $lower_bus upper_reach lower_reach]
-set link_x [expr {$well_left - 1.5}]
-stack $link_x [dict get $upper_bus sample_b] 2 3
-stack $link_x [dict get $lower_bus sample_b] 2 3
-vwire m3 $link_x [dict get $lower_bus sample_b] [dict get $upper_bus sample_b] 0.4
-reach upper_reach sample_b $link_x
-reach lower_reach sample_b $link_x
+foreach net {sample_b sample_late} link_x [list [expr {$well_left - 1.5}] [expr {$well_left - 2.3}]] {
+    stack $link_x [dict get $upper_bus $net] 2 3
+    stack $link_x [dict get $lower_bus $net] 2 3
+    vwire m3 $link_x [dict get $lower_bus $net] [dict get $upper_bus $net] 0.4
+    reach upper_reach $net $link_x
+    reach lower_reach $net $link_x
+}
 
 # substrate tie strip under the row, joined to the vss bus at its left end
 set inverter_x [expr {$inverter_well_left - 1.5}]

@@ -4,6 +4,8 @@
 * phase inverters on hv devices, which leak pA where a kit inverter leaks nA at fast, 70 C
 XMinvert_sample_p sample_b sample vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sample_b edge within 1 ns into Mgate_off and Mcharge_bottom at slow
 XMinvert_sample_n sample_b sample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the pmos
+XMinvert_late_p sample_late sample_b vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sample again, after sample_b, for the kick
+XMinvert_late_n sample_late sample_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the pmos
 XMinvert_reset_p mid_rst_b mid_rst vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives one thin-oxide gate
 XMinvert_reset_n mid_rst_b mid_rst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
@@ -19,14 +21,15 @@ XMcharge_top vdd gate top top sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4
 XMinput bottom gate pzp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; puts the capacitor under the input in track
 
 * gate drive
-* pgate holds Mtop_gate off in hold. Mpgate_hold lets go of it as sample rises, before Mkick pulls it down,
-* so the start is no race. It also takes pgate to vdd as sample falls, against any coupling from the
-* falling gate and top, so the turn-off does not hang with Mtop_gate on.
+* pgate holds Mtop_gate off in hold. Mpgate_hold and Mkick form an inverter on sample_late, so pgate
+* goes to bottom at the start with nothing holding it up, and back to vdd at the turn-off against any
+* coupling from the falling gate and top. sample_late follows sample_b, so the kick starts only once
+* Mgate_off and Mcharge_bottom are off, however slow the edge of sample.
 XMtop_gate gate pgate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate rises in tens of ns
 XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outdrives Mtop_gate so the gate falls while Mtop_gate is still on; L = 1 um leaks 1.3 pA at 2.44 V (fast, 70 C), 15 pA at 0.45 um
-XMpgate_hold pgate sample vdd top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, so pgate above vdd in track reverse-biases nothing; pgate up within 10 ns at sf, 0 C
+XMpgate_hold pgate sample_late vdd top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, so pgate above vdd in track reverse-biases nothing; pgate up within 10 ns at sf, 0 C
 XMpgate_down pgate gate bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps Mtop_gate at Vgs = -vdd in track
-XMkick pgate sample bottom vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts the track phase before the gate is up, with 40 fF more on pgate
+XMkick pgate sample_late bottom vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts the track phase before the gate is up, with 40 fF more on pgate
 
 * hold capacitor, C_H = 4 units
 XChold1 vh vss cap_cmim w=18.2u l=18.2u ; unit of the array, 500 fF
