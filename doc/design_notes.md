@@ -42,9 +42,9 @@ runs at the corner named.
   against a PMOS. benches/bootstrap.sp, run on the old circuit with 20 fF from gate and from top to pgate
   (schematic, slow), never lifted the gate above 0.10 V. A wider Mkick (1/0.45) against Mpgate_up as a weak keeper
   (0.3/3) did start, but then the turn-off hung (next item), so the keeper went altogether. pgate is now held in
-  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd with its gate on sample and its well on top. It turns off on
-  the same edge of sample that turns Mkick on, so Mkick pulls pgate to bottom against nothing but leakage, whatever
-  the coupling. In hold pgate sits at vdd, which is also top's level there, so Mtop_gate is off. In track pgate
+  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd with its well on top. Mpgate_hold and Mkick (now 1/0.45) share
+  their gate, sample_late, so they form an inverter whose pull-down goes to bottom: Mpgate_hold is off once Mkick
+  is on, and pgate goes to bottom against nothing but leakage, whatever the coupling. In hold pgate sits at vdd, which is also top's level there, so Mtop_gate is off. In track pgate
   follows bottom, and at 2·V_OC = 1.30 V and vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold
   on. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
 - **A weak keeper hung the turn-off.** With the margin copy's 20 fF, the falling gate and top dragged pgate to
@@ -53,6 +53,13 @@ runs at the corner named.
   Vgs of 0.46 vdd at slow and 0.37 vdd at the skewed corner (bootstrap bench, schematic margin copy). Mpgate_hold
   pulls pgate to vdd as soon as sample falls, so the gate is at 0 V within 10 ns and top back at vdd at the skewed
   corner.
+- **A slow edge of sample let the kick overlap Mgate_off.** With Mkick and Mpgate_hold on sample itself and the
+  bench's phases coming straight from a source with a 10 ns edge (see the bench below), one mismatch sample of 30 at
+  slow (sample 21) read 0.866 vdd at the peak after the start in RESET, while its restarts read 0.936 vdd. During
+  the edge Mkick turned Mtop_gate on while sample_b, which follows sample through the block's inverter, still held
+  Mgate_off on, and the two drained top before Mcharge_top let go. Mkick and Mpgate_hold now take sample_late, a
+  second inverter after sample_b, so the kick starts only once Mgate_off and Mcharge_bottom are off. The same 30
+  samples then read 0.9224 to 0.9236 vdd.
 - **The margin coupling costs boost charge.** pgate swings from vdd in hold to bottom in track while the gate swings
   from 0 to top, so 20 fF from gate to pgate takes 2·vdd·20 fF from the boost capacitor, and 20 fF from top
   another vdd·20 fF. With one unit (497 fF) that alone holds Vgs near 0.87 vdd, and the schematic margin copy gave
@@ -72,13 +79,19 @@ runs at the corner named.
   Mcharge_top, with only 0.1 V of Vsg, leaks into it. With two units on the margin copy at fast the boost rose
   from 1.222 to 1.262 V between the start and the release. The ratio at the peak is therefore above that of a
   restart at fast, where the charge sharing has just happened.
-- **The kit's inverters leaked 2.5 nA while powered down** (fast, 70 C, R33). sample_b and mid_rst_b now come from
-  the block's own inverters on hv devices, as in the comparator and logic_power. The sample_b inverter (PMOS 1/0.45,
-  NMOS 0.5/0.45) drives Mgate_off and Mcharge_bottom, and the bootstrap bench's turn-off and restarts above are
-  with it in place.
+- **The kit's inverters leaked 2.5 nA while powered down** (fast, 70 C, R33). sample_b, sample_late and mid_rst_b
+  now come from the block's own inverters on hv devices, as in the comparator and logic_power. The sample_b and
+  sample_late inverters are PMOS 1/0.45 and NMOS 0.5/0.45, the mid_rst_b one 0.6/0.45 and 0.3/0.45, and every
+  figure below is with them in place.
 
 The bootstrap bench runs the sampler alone on its margin copy (Layout, below), with the buffer as its load as the
-transfer bench has it, and the phases from PWL sources through 1 kOhm and two kit inverters. The switch closes in
+transfer bench has it, and the phases from PWL sources with 10 ns edges through 1 kOhm. It first had two kit
+inverters after each source, as the transfer bench does, and ngspice stopped with "Timestep too small" on their
+edges in 3 of the 30 mismatch samples at ss, 1.08 V and 70 C (crossings run ss_hot_low, samples 8, 20 and 26, at
+100.005 us and 2.4 ms; trouble nodes in the ladder, zero and the sample source). A 1 us maximum step moved the
+stops but did not end them, while trap or reltol 1e-3 ran through. The same three samples with the sources on the
+ports ran to the end. This is a bench fault: the kit cells on PSP are the bench's drivers, not part of the
+sampler, and the sampler's own inputs now see the source's edge directly. The switch closes in
 RESET with pzp grounded, 2.3 ms before the release, and opens at the peak. pzp then stays at 2·V_OC, and the switch
 closes again after one clock (30.5 us) of hold, opens 40 us later and closes after 100 ns. The bench prints Vgs over
 vdd 1 us before the peak and 20 us after each restart, for 2·V_OC of 0.26 and 1.30 V, and the worst of the six as
