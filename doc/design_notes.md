@@ -42,11 +42,12 @@ runs at the corner named.
   against a PMOS. benches/bootstrap.sp, run on the old circuit with 20 fF from gate and from top to pgate
   (schematic, slow), never lifted the gate above 0.10 V. A wider Mkick (1/0.45) against Mpgate_up as a weak keeper
   (0.3/3) did start, but then the turn-off hung (next item), so the keeper went altogether. pgate is now held in
-  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd with its well on top. Mpgate_hold and Mkick (now 1/0.45) share
+  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd in an n-well on vdd. Mpgate_hold and Mkick (now 1/0.45) share
   their gate, sample_late, so they form an inverter whose pull-down goes to bottom: Mpgate_hold is off once Mkick
-  is on, and pgate goes to bottom against nothing but leakage, whatever the coupling. In hold pgate sits at vdd, which is also top's level there, so Mtop_gate is off. In track pgate
-  follows bottom, and at 2·V_OC = 1.30 V and vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold
-  on. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
+  is on, and pgate goes to bottom against nothing but leakage, whatever the coupling. In hold pgate sits at vdd,
+  which is also top's level there, so Mtop_gate is off. In track pgate follows bottom, and at 2·V_OC = 1.30 V and
+  vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold on or to forward-bias its drain more than
+  slightly. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
 - **A weak keeper hung the turn-off.** With the margin copy's 20 fF, the falling gate and top dragged pgate to
   -0.4 V when sample fell. Mtop_gate then stayed on against Mgate_off, top sat at 0.63 V instead of vdd, and the
   0.3/3 keeper, with its gate only 0.6 V below top, could not lift pgate. A restart after a 100 ns hold then gave
@@ -59,7 +60,16 @@ runs at the corner named.
   the edge Mkick turned Mtop_gate on while sample_b, which follows sample through the block's inverter, still held
   Mgate_off on, and the two drained top before Mcharge_top let go. Mkick and Mpgate_hold now take sample_late, a
   second inverter after sample_b, so the kick starts only once Mgate_off and Mcharge_bottom are off. The same 30
-  samples then read 0.9224 to 0.9236 vdd.
+  samples then read 0.9224 to 0.9236 vdd (with Mpgate_hold's well still on top, next item).
+- **Mpgate_hold's well on top leaked the boost away in RESET.** With Mpgate_hold first drawn in the boosted well,
+  one mismatch sample of 30 at the skewed corner (crossings case sf_cold_low, sample 17) read 0.851 vdd at the
+  peak after the start in RESET and 0.927 vdd after the restart, and one at ss with bcs passives (sample 4) read
+  0.836 vdd. In sample 17 the boost fell by 13 mV/ms from the start to the release, while pzp was grounded, and the
+  extracted core without the margin capacitors did the same (0.884 vdd). In RESET top sits 20 to 60 mV below vdd,
+  so Mpgate_hold's source at vdd was above its well. A deck of that sample alone in which Mpgate_hold's well went
+  to vdd kept the boost, as did one with the switch or Mpgate_down cut off. We did not trace the current path
+  further. Mpgate_hold now sits in the inverters' n-well on vdd, and both cases read at least 0.910 vdd over their
+  30 samples.
 - **The margin coupling costs boost charge.** pgate swings from vdd in hold to bottom in track while the gate swings
   from 0 to top, so 20 fF from gate to pgate takes 2·vdd·20 fF from the boost capacitor, and 20 fF from top
   another vdd·20 fF. With one unit (497 fF) that alone holds Vgs near 0.87 vdd, and the schematic margin copy gave
@@ -417,9 +427,10 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
   short tabs. Their bottom plates are strapped across the channel between them on Metal5 and meet the first unit's
   bottom on Metal4 below the array. They touch only ring dummies and each other, so the core and its centroid are
   unchanged, and 19 dummies remain. The ring dummies keep their vss straps through (-2, -1).
-- **Own inverters.** Each hv inverter's PMOS sits in an n-well of its own on vdd with its own tap, clear of the
-  boosted well and of the thin-oxide reset pair, and its output reaches the gate buses below the row through a
-  Metal3 link from a bus above it. The kit's cell library is no longer read. The drawn core grew from 22538 to
+- **Own inverters.** The PMOS of the sample_b and sample_late inverters share an n-well on vdd, with its own tap,
+  left of the boosted well, and Mpgate_hold sits at its right end. The mid_rst_b inverter has a well of its own
+  beside the thin-oxide reset pair. Each inverter output reaches the gate buses below the row through a Metal3
+  link from a bus above it. The kit's cell library is no longer read. The drawn core grew from 22538 to
   24438 um² (signoff's area figure), zero DRC errors and an LVS match (`signoff run signoff/sampler.toml`).
 - **vs carries more than its 10 fF budget in the extraction.** Magic gives vs 20.2 fF to vss and 5.9 fF to vh,
   and only 0.04 fF to mid_rst and reset_middle together, and nothing to gate, top, bottom or the sample lines. A
