@@ -298,6 +298,7 @@ proc nwell_row {right y net entries upper lower upper_name lower_name} {
 # pmos on the boosted well, its tap, then the nmos, ending short of the vh spine;
 # name, left and right contacts, gate
 set pmos_row {
+    pgate_hold    pgate  vdd    sample_late
     top_gate      gate   top    pgate
     charge_top    vdd    top    gate
 }
@@ -325,8 +326,8 @@ vwire m1 $tap_x [expr {$row_y - 0.15}] [expr {[dict get $upper_bus top] + 0.2}] 
 stack $tap_x [dict get $upper_bus top] 1 2
 reach upper_reach top $tap_x
 
-# inverters for sample_b and sample_late left of the well, on hv devices: their pmos and Mpgate_hold
-# have an n-well of their own on vdd
+# inverters for sample_b and sample_late left of the well, on hv devices: their pmos have an n-well of
+# their own on vdd
 set x [wire_row [expr {$well_left - 3.0}] -1 $row_y {
     invert_sample_n sample_b    vss sample
     invert_late_n   sample_late vss sample_b
@@ -335,7 +336,6 @@ set inverter_well_right [expr {$x - 2.0}]
 set inverter_well_left [nwell_row $inverter_well_right $row_y vdd {
     invert_late_p   sample_late vdd sample_b
     invert_sample_p sample_b    vdd sample
-    pgate_hold      pgate       vdd sample_late
 } $upper_bus $lower_bus upper_reach lower_reach]
 foreach net {sample_b sample_late} link_x [list [expr {$well_left - 1.5}] [expr {$well_left - 2.3}]] {
     stack $link_x [dict get $upper_bus $net] 2 3

@@ -27,7 +27,7 @@ XMinput bottom gate pzp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=
 * Mgate_off and Mcharge_bottom are off, however slow the edge of sample.
 XMtop_gate gate pgate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate rises in tens of ns
 XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outdrives Mtop_gate so the gate falls while Mtop_gate is still on; L = 1 um leaks 1.3 pA at 2.44 V (fast, 70 C), 15 pA at 0.45 um
-XMpgate_hold pgate sample_late vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on vdd: on top, the well sat below this source while pzp was grounded, and the boost drooped 13 mV/ms in one mismatch sample at sf, 0 C
+XMpgate_hold pgate sample_late vdd top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, so pgate above vdd in track reverse-biases nothing; pgate up within 10 ns at sf, 0 C
 XMpgate_down pgate gate bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps Mtop_gate at Vgs = -vdd in track
 XMkick pgate sample_late bottom vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts the track phase before the gate is up, with 40 fF more on pgate
 

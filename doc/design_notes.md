@@ -42,12 +42,11 @@ runs at the corner named.
   against a PMOS. benches/bootstrap.sp, run on the old circuit with 20 fF from gate and from top to pgate
   (schematic, slow), never lifted the gate above 0.10 V. A wider Mkick (1/0.45) against Mpgate_up as a weak keeper
   (0.3/3) did start, but then the turn-off hung (next item), so the keeper went altogether. pgate is now held in
-  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd in an n-well on vdd. Mpgate_hold and Mkick (now 1/0.45) share
+  hold by Mpgate_hold, an hv PMOS (1/0.45) from vdd with its well on top. Mpgate_hold and Mkick (now 1/0.45) share
   their gate, sample_late, so they form an inverter whose pull-down goes to bottom: Mpgate_hold is off once Mkick
   is on, and pgate goes to bottom against nothing but leakage, whatever the coupling. In hold pgate sits at vdd,
   which is also top's level there, so Mtop_gate is off. In track pgate follows bottom, and at 2·V_OC = 1.30 V and
-  vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold on or to forward-bias its drain more than
-  slightly. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
+  vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold on. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
 - **A weak keeper hung the turn-off.** With the margin copy's 20 fF, the falling gate and top dragged pgate to
   -0.4 V when sample fell. Mtop_gate then stayed on against Mgate_off, top sat at 0.63 V instead of vdd, and the
   0.3/3 keeper, with its gate only 0.6 V below top, could not lift pgate. A restart after a 100 ns hold then gave
@@ -61,27 +60,31 @@ runs at the corner named.
   Mgate_off on, and the two drained top before Mcharge_top let go. Mkick and Mpgate_hold now take sample_late, a
   second inverter after sample_b, so the kick starts only once Mgate_off and Mcharge_bottom are off. The same 30
   samples then read 0.9224 to 0.9236 vdd (with Mpgate_hold's well still on top, next item).
-- **Mpgate_hold's well on top leaked the boost away in RESET.** With Mpgate_hold first drawn in the boosted well,
-  one mismatch sample of 30 at the skewed corner (crossings case sf_cold_low, sample 17) read 0.851 vdd at the
-  peak after the start in RESET and 0.927 vdd after the restart, and one at ss with bcs passives (sample 4) read
-  0.836 vdd. In sample 17 the boost fell by 13 mV/ms from the start to the release, while pzp was grounded, and the
-  extracted core without the margin capacitors did the same (0.884 vdd). In RESET top sits 20 to 60 mV below vdd,
-  so Mpgate_hold's source at vdd was above its well. A deck of that sample alone in which Mpgate_hold's well went
-  to vdd kept the boost, as did one with the switch or Mpgate_down cut off. We did not trace the current path
-  further. Mpgate_hold now sits in the inverters' n-well on vdd, and both cases read at least 0.910 vdd over their
-  30 samples.
+- **Mpgate_hold's well on top leaks the boost in some mismatch samples (open).** One mismatch sample of 30 at the
+  skewed corner (crossings case sf_cold_low, sample 17) read 0.851 vdd at the peak after the start in RESET and
+  0.927 vdd after the restart, and one at ss with bcs passives (ss_passives_bcs, sample 4) read 0.836 vdd. In sample
+  17 the boost fell by 13 mV/ms from the start to the release, while pzp was grounded, and the extracted core
+  without the margin capacitors did the same (0.884 vdd). In RESET top sits 20 to 60 mV below vdd, so Mpgate_hold's
+  source at vdd is above its well. A deck of that sample alone in which Mpgate_hold's well went to vdd kept the
+  boost, as did one with the switch or Mpgate_down cut off, and with Mpgate_hold moved into the inverters' n-well
+  on vdd both cases read at least 0.910 vdd over their 30 samples. We did not trace the current path further. That
+  version is not kept: with it, the transfer bench of signoff/sampler.toml stopped at fast with "Timestep too
+  small" on the first edge of sample (100.005 us, trouble node xladder.n8), and a copy of that deck ran through with
+  the ladder replaced by sources or at maxord = 1. The rhigh ladder in the benches, not the sampler, is where Newton
+  fails, and that has to be settled before the well can move. Until then the two samples stand as misses of
+  bootstrap_mismatch in `make crossings`; the row itself holds only at slow, where all 30 samples pass.
 - **The margin coupling costs boost charge.** pgate swings from vdd in hold to bottom in track while the gate swings
   from 0 to top, so 20 fF from gate to pgate takes 2·vdd·20 fF from the boost capacitor, and 20 fF from top
   another vdd·20 fF. With one unit (497 fF) that alone holds Vgs near 0.87 vdd, and the schematic margin copy gave
   0.86 to 0.87 vdd at slow and at the skewed corner with the start already fixed. Two units gave 0.886 vdd on the
   extracted margin copy. The boost capacitor is now three units (1.5 pF), which gives 0.926 vdd at worst (table
   below). It cannot grow further, as the gate at 1.30 V must stay below 2.62 V at fast: the transfer bench on the
-  extracted core reads a boost of 1.273 V (0.964 vdd) just before the peak at fast, so the gate sits at 2.573 V
+  extracted core reads a boost of 1.272 V (0.964 vdd) just before the peak at fast, so the gate sits at 2.572 V
   there before any switch-off overshoot. The arbiter run at 1.30 V, one clock after an upward crossing (`signoff
   sim signoff/bukvos.toml arbiter --corner tt --at amplitude=1.30 --at start_offset=30.52e-6`, and the same at
-  `--corner fast`, sampler extracted), reads a gate peak of 2.468 V at tt and 2.581 V at fast, against 2.426 and
+  `--corner fast`, sampler extracted), reads a gate peak of 2.478 V at tt and 2.588 V at fast, against 2.426 and
   2.523 V with one unit, with the right code and latency. At 3.0 V (`--at amplitude=3.0`) the largest
-  terminal-pair voltage is unchanged, 3.239 V at tt and 3.250 V at fast.
+  terminal-pair voltage was unchanged at 3.239 V at tt and 3.250 V at fast, run before sample_late was added.
 - **Three units took longer than 100 ns to recharge.** With Mcharge_top at 1/1, top came back only to 1.058 V of
   1.08 V in the 100 ns hold at slow, and the restart after it read 0.915 vdd on the extracted margin copy. At 2/1
   it reads 0.926 vdd. Its leakage doubles to about 2.2 pA at the peak at fast, on three times the capacitance.
@@ -100,8 +103,9 @@ inverters after each source, as the transfer bench does, and ngspice stopped wit
 edges in 3 of the 30 mismatch samples at ss, 1.08 V and 70 C (crossings run ss_hot_low, samples 8, 20 and 26, at
 100.005 us and 2.4 ms; trouble nodes in the ladder, zero and the sample source). A 1 us maximum step moved the
 stops but did not end them, while trap or reltol 1e-3 ran through. The same three samples with the sources on the
-ports ran to the end. This is a bench fault: the kit cells on PSP are the bench's drivers, not part of the
-sampler, and the sampler's own inputs now see the source's edge directly. The switch closes in
+ports ran to the end, and the sampler's own inputs now see the source's edge directly. The stops are a solver
+fault on the rhigh ladder under a fast edge rather than a fault of the kit cells alone (previous item), so the
+bench may yet need a setting for it. The switch closes in
 RESET with pzp grounded, 2.3 ms before the release, and opens at the peak. pzp then stays at 2·V_OC, and the switch
 closes again after one clock (30.5 us) of hold, opens 40 us later and closes after 100 ns. The bench prints Vgs over
 vdd 1 us before the peak and 20 us after each restart, for 2·V_OC of 0.26 and 1.30 V, and the worst of the six as
@@ -110,16 +114,21 @@ schematic.
 
 | run | corner | vgs_ratio | worst case |
 |---|---|---|---|
-| `signoff sim signoff/bukvos.toml bootstrap --corner tt` | tt | 0.9292 | 1.30 V, restart after 100 ns |
-| `signoff sim signoff/bukvos.toml bootstrap --corner slow` | slow | 0.9265 | 1.30 V, restart after 100 ns |
-| `signoff sim signoff/bukvos.toml bootstrap --corner fast` | fast | 0.9260 | 1.30 V, restart after 100 ns |
-| `signoff sim signoff/bukvos.toml bootstrap --corner slow --samples 30` | slow, 30 samples | 0.9259 (0.9259 to 0.9272) | lowest sample, sample 17 |
-| `signoff sim crossings/bukvos_crossings.toml bootstrap --corner sf_cold_low` | sf, 1.08 V, 0 C | 0.9256 | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner tt` | tt | 0.9258 | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner slow` | slow | 0.9233 | 1.30 V, restart after 100 ns |
+| `signoff sim signoff/bukvos.toml bootstrap --corner fast` | fast | 0.9222 | 1.30 V, restart after 100 ns |
+| the same run at slow, bootstrap_mismatch | slow, 30 samples | 0.9224 to 0.9236 | sample 16 |
+| `signoff sim crossings/bukvos_crossings.toml bootstrap --corner sf_cold_low` | sf, 1.08 V, 0 C | 0.9221 | 1.30 V, restart after 100 ns |
+| the same run, 30 samples | sf, 1.08 V, 0 C | 0.851 to 0.9224 | sample 17, at the peak (open, above) |
+
+The other crossings cases read 0.918 (ss_cold_low), 0.922 (ff_hot_low), 0.916 (ss_hot_low), 0.930 (ff_cold_high),
+0.912 (ss_passives_bcs) and 0.934 (ff_passives_wcs), and at least 0.915 over 30 samples in each but
+ss_passives_bcs, whose sample 4 reads 0.836.
 
 With the new circuit the transfer and droop rows moved little (`signoff sim signoff/bukvos.toml transfer --corner
 slow` and `--corner fast`, `droop --corner fast`, sampler extracted): slope error -0.304% at slow and -0.348% at
-fast, deviation 0.0043% and 0.0010% of full scale, droop 1.59 mV at fast. The boost just before the peak at 1.30 V
-is 1.049 V at slow (0.971 vdd) and 1.273 V at fast (0.964 vdd), against 1.200 V at fast before.
+fast, deviation 0.0042% and 0.0008% of full scale, droop 1.59 mV at fast. The boost just before the peak at 1.30 V
+is 1.048 V at slow (0.970 vdd) and 1.272 V at fast (0.964 vdd), against 1.200 V at fast before.
 
 ## Port switches
 
@@ -428,8 +437,8 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
   bottom on Metal4 below the array. They touch only ring dummies and each other, so the core and its centroid are
   unchanged, and 19 dummies remain. The ring dummies keep their vss straps through (-2, -1).
 - **Own inverters.** The PMOS of the sample_b and sample_late inverters share an n-well on vdd, with its own tap,
-  left of the boosted well, and Mpgate_hold sits at its right end. The mid_rst_b inverter has a well of its own
-  beside the thin-oxide reset pair. Each inverter output reaches the gate buses below the row through a Metal3
+  left of the boosted well, which holds Mpgate_hold, Mtop_gate and Mcharge_top. The mid_rst_b inverter has a well
+  of its own beside the thin-oxide reset pair. Each inverter output reaches the gate buses below the row through a Metal3
   link from a bus above it. The kit's cell library is no longer read. The drawn core grew from 22538 to
   24438 um² (signoff's area figure), zero DRC errors and an LVS match (`signoff run signoff/sampler.toml`).
 - **vs carries more than its 10 fF budget in the extraction.** Magic gives vs 20.2 fF to vss and 5.9 fF to vh,
@@ -448,4 +457,4 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
 | `signoff sim signoff/bukvos.toml transfer --corner tt`, `droop --corner fast`, before the sampler's layout key was set | schematic with wire loads | -0.447 (tt) | 0.00015 (tt) | 1.47 (fast) |
 | the same two runs with the sampler's layout key | sampler extracted, other blocks schematic | -0.305 (tt) | 0.00029 (tt) | 1.59 (fast) |
 | `signoff run signoff/sampler.toml` | sampler extracted, other blocks schematic | -0.305 (tt), -0.299 (slow), -0.338 (fast) | | |
-| with three boost units, Mpgate_hold and the block's own inverters: `signoff run signoff/sampler.toml` for the slope, `signoff sim signoff/bukvos.toml transfer --corner slow` and `--corner fast`, `droop --corner fast` | sampler extracted, other blocks schematic | -0.311 (tt), -0.304 (slow), -0.348 (fast) | 0.0043 (slow), 0.0010 (fast) | 1.59 (fast) |
+| with three boost units, Mpgate_hold and the block's own inverters: `signoff run signoff/sampler.toml` for the slope, `signoff sim signoff/bukvos.toml transfer --corner slow` and `--corner fast`, `droop --corner fast` | sampler extracted, other blocks schematic | -0.312 (tt), -0.304 (slow), -0.348 (fast) | 0.0042 (slow), 0.0008 (fast) | 1.59 (fast) |
