@@ -46,12 +46,13 @@ runs at the corner named.
   their gate, sample_late, so they form an inverter whose pull-down goes to bottom: Mpgate_hold is off once Mkick
   is on, and pgate goes to bottom against nothing but leakage, whatever the coupling. In hold pgate sits at vdd,
   which is also top's level there, so Mtop_gate is off. In track pgate follows bottom, and at 2·V_OC = 1.30 V and
-  vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold on. Above vdd plus a threshold, out of range, Mpgate_hold would start to draw from bottom into vdd.
+  vdd = 1.08 V it is 0.22 V above vdd, too little to turn Mpgate_hold on. Above vdd plus a threshold, out of
+  range, Mpgate_hold would start to draw from bottom into vdd.
 - **A weak keeper hung the turn-off.** With the margin copy's 20 fF, the falling gate and top dragged pgate to
   -0.4 V when sample fell. Mtop_gate then stayed on against Mgate_off, top sat at 0.63 V instead of vdd, and the
   0.3/3 keeper, with its gate only 0.6 V below top, could not lift pgate. A restart after a 100 ns hold then gave
   Vgs of 0.46 vdd at slow and 0.37 vdd at the skewed corner (bootstrap bench, schematic margin copy). Mpgate_hold
-  pulls pgate to vdd as soon as sample falls, so the gate is at 0 V within 10 ns and top back at vdd at the skewed
+  pulls pgate to vdd as soon as sample_late falls, so the gate is at 0 V within 10 ns and top back at vdd at the skewed
   corner.
 - **A slow edge of sample let the kick overlap Mgate_off.** With Mkick and Mpgate_hold on sample itself and the
   bench's phases coming straight from a source with a 10 ns edge (see the bench below), one mismatch sample of 30 at
@@ -59,7 +60,7 @@ runs at the corner named.
   the edge Mkick turned Mtop_gate on while sample_b, which follows sample through the block's inverter, still held
   Mgate_off on, and the two drained top before Mcharge_top let go. Mkick and Mpgate_hold now take sample_late, a
   second inverter after sample_b, so the kick starts only once Mgate_off and Mcharge_bottom are off. The same 30
-  samples then read 0.9224 to 0.9236 vdd (with Mpgate_hold's well still on top, next item).
+  samples then read 0.9224 to 0.9236 vdd.
 - **Mpgate_hold's well on top leaks the boost in some mismatch samples (open).** One mismatch sample of 30 at the
   skewed corner (crossings case sf_cold_low, sample 17) read 0.851 vdd at the peak after the start in RESET and
   0.927 vdd after the restart, and one at ss with bcs passives (ss_passives_bcs, sample 4) read 0.836 vdd. In sample
@@ -77,8 +78,8 @@ runs at the corner named.
   from 0 to top, so 20 fF from gate to pgate takes 2·vdd·20 fF from the boost capacitor, and 20 fF from top
   another vdd·20 fF. With one unit (497 fF) that alone holds Vgs near 0.87 vdd, and the schematic margin copy gave
   0.86 to 0.87 vdd at slow and at the skewed corner with the start already fixed. Two units gave 0.886 vdd on the
-  extracted margin copy. The boost capacitor is now three units (1.5 pF), which gives 0.926 vdd at worst (table
-  below). It cannot grow further, as the gate at 1.30 V must stay below 2.62 V at fast: the transfer bench on the
+  extracted margin copy. The boost capacitor is now three units (1.5 pF), which gives 0.922 vdd at worst at the
+  signoff corners (table below). It cannot grow further, as the gate at 1.30 V must stay below 2.62 V at fast: the transfer bench on the
   extracted core reads a boost of 1.272 V (0.964 vdd) just before the peak at fast, so the gate sits at 2.572 V
   there before any switch-off overshoot. The arbiter run at 1.30 V, one clock after an upward crossing (`signoff
   sim signoff/bukvos.toml arbiter --corner tt --at amplitude=1.30 --at start_offset=30.52e-6`, and the same at
@@ -87,7 +88,7 @@ runs at the corner named.
   terminal-pair voltage was unchanged at 3.239 V at tt and 3.250 V at fast, run before sample_late was added.
 - **Three units took longer than 100 ns to recharge.** With Mcharge_top at 1/1, top came back only to 1.058 V of
   1.08 V in the 100 ns hold at slow, and the restart after it read 0.915 vdd on the extracted margin copy. At 2/1
-  it reads 0.926 vdd. Its leakage doubles to about 2.2 pA at the peak at fast, on three times the capacitance.
+  it read 0.926 vdd at that step. Its leakage doubles to about 2.2 pA at the peak at fast, on three times the capacitance.
 - **The boost leaks up at fast before the release.** While pzp is grounded in RESET, top sits below vdd and
   Mcharge_top, with only 0.1 V of Vsg, leaks into it. With two units on the margin copy at fast the boost rose
   from 1.222 to 1.262 V between the start and the release. The ratio at the peak is therefore above that of a
@@ -105,8 +106,9 @@ edges in 3 of the 30 mismatch samples at ss, 1.08 V and 70 C (crossings run ss_h
 stops but did not end them, while trap or reltol 1e-3 ran through. The same three samples with the sources on the
 ports ran to the end, and the sampler's own inputs now see the source's edge directly. The stops are a solver
 fault on the rhigh ladder under a fast edge rather than a fault of the kit cells alone (previous item), so the
-bench may yet need a setting for it. The switch closes in
-RESET with pzp grounded, 2.3 ms before the release, and opens at the peak. pzp then stays at 2·V_OC, and the switch
+bench may yet need a setting for it.
+
+In the bench the switch closes in RESET with pzp grounded, 2.3 ms before the release, and opens at the peak. pzp then stays at 2·V_OC, and the switch
 closes again after one clock (30.5 us) of hold, opens 40 us later and closes after 100 ns. The bench prints Vgs over
 vdd 1 us before the peak and 20 us after each restart, for 2·V_OC of 0.26 and 1.30 V, and the worst of the six as
 vgs_ratio. Each figure below is that worst, with the sampler as its extracted margin copy and every other block a
@@ -122,7 +124,7 @@ schematic.
 | the same run, 30 samples | sf, 1.08 V, 0 C | 0.851 to 0.9224 | sample 17, at the peak (open, above) |
 
 The other crossings cases read 0.918 (ss_cold_low), 0.922 (ff_hot_low), 0.916 (ss_hot_low), 0.930 (ff_cold_high),
-0.912 (ss_passives_bcs) and 0.934 (ff_passives_wcs), and at least 0.915 over 30 samples in each but
+0.912 (ss_passives_bcs) and 0.934 (ff_passives_wcs), and at least 0.914 over 30 samples in each but
 ss_passives_bcs, whose sample 4 reads 0.836.
 
 With the new circuit the transfer and droop rows moved little (`signoff sim signoff/bukvos.toml transfer --corner
