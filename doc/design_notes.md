@@ -426,7 +426,7 @@ side from the boosted gate. doc/sampler_layout.png is made by `make layout-plot`
   pmos end with its own Metal3 link in the well gap. Extraction gives 0.72 fF, and the same test on the new netlist
   boosts up to 4 fF and fails at 5 fF. The start-up margin on pgate at slow is therefore a few femtofarads, which
   the schematic's 1 fF estimate did not show.
-- **The start no longer rests on that coupling.** Since Mpgate_hold lets go of pgate as sample rises (Sampler,
+- **The start no longer rests on that coupling.** Since Mpgate_hold lets go of pgate as Mkick takes it (Sampler,
   above), the gate to pgate coupling costs boost charge but cannot stop the start. Extraction now gives 0.50 fF
   from gate to pgate and 0.62 fF from top to pgate. The bootstrap rows run on a margin copy of the drawn core that
   `make margin` writes to build/margin/sampler_margin.sp. It takes the extraction that signoff itself simulates
