@@ -6,29 +6,31 @@ set unit 18.2
 array set device {
     switch        {sg13_hv_nmos 0.4 2}
     charge_bottom {sg13_hv_nmos 1 0.45}
-    charge_top    {sg13_hv_pmos 1 1}
+    charge_top    {sg13_hv_pmos 2 1}
     input         {sg13_hv_nmos 1 0.45}
     top_gate      {sg13_hv_pmos 1 0.45}
     gate_off      {sg13_hv_nmos 2 1}
-    pgate_up      {sg13_hv_pmos 0.3 0.45}
+    pgate_hold    {sg13_hv_pmos 1 0.45}
     pgate_down    {sg13_hv_nmos 0.3 0.45}
-    kick          {sg13_hv_nmos 0.3 0.45}
+    kick          {sg13_hv_nmos 1 0.45}
     reset_vs      {sg13_hv_nmos 0.3 1}
     reset_zero    {sg13_lv_nmos 0.3 0.5}
     reset_follow  {sg13_lv_nmos 0.3 0.5}
+    invert_sample_n {sg13_hv_nmos 0.5 0.45}
+    invert_sample_p {sg13_hv_pmos 1 0.45}
+    invert_late_n   {sg13_hv_nmos 0.5 0.45}
+    invert_late_p   {sg13_hv_pmos 1 0.45}
+    invert_reset_n  {sg13_hv_nmos 0.3 0.45}
+    invert_reset_p  {sg13_hv_pmos 0.6 0.45}
 }
 
 set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/sampler.gds"}]
-set kit_cells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 # array pitch and plate edges, from the centre of a unit
 set pitch 24.4
 set plate 8.9
 set bottom_plate 9.7
 
-# the kit's inverter, read with its layers kept
-gds readonly true
-gds read $kit_cells
 cellname create sampler
 load sampler
 
@@ -111,14 +113,14 @@ proc pads {name x y} {
 
 # cap_cmim array
 
-# unit roles on the grid: A is C_A, H a unit of C_H, B a unit of C_B, K the boost capacitor, D a dummy
+# unit roles on the grid: A is C_A, H a unit of C_H, B a unit of C_B, K a boost capacitor unit, D a dummy
 set rows {
      2 {D D D D D}
      1 {D H H B D}
      0 {D B A H D}
     -1 {D D B D D}
-    -2 {D K H D D}
-    -3 {D D D D D}
+    -2 {K K H D D}
+    -3 {K D D D D}
 }
 set dummies 0
 foreach {row roles} $rows {
@@ -161,12 +163,19 @@ stack $spine 6 4 5
 vwire m4 $spine -89.4 24.9 1.0
 hwire m4 [expr {$spine - 0.5}] 24.9 -12.2 1.0
 
-# boost capacitor: top plate down the channel left of it, bottom plate below it on Metal4
-rect m6 -37.4 -52 [expr {-$pitch - $plate + 0.5}] -44
+# boost capacitor: top plates on the channel left of the core unit, bottom plates on Metal4 below
+rect m6 [expr {-2 * $pitch + $plate - 0.5}] -52 [expr {-$pitch - $plate + 0.5}] -44
 vwire m6 -36.5 -87.9 -44 1.8
 rect m5 -25.4 -62 -23.4 [expr {-48.8 - $bottom_plate + 0.5}]
 stack -24.4 -61.3 4 5
 vwire m4 -24.4 -90.5 -61.3 1.0
+
+# two more units in the ring left of it, bottom plates joined across the channel between them
+rect m6 [expr {-2 * $pitch + $plate - 0.5}] -75.2 -36.0 -71.2
+rect m5 -50.3 [expr {-3 * $pitch + $bottom_plate - 0.5}] -47.3 [expr {-2 * $pitch - $bottom_plate + 0.5}]
+rect m5 -49.8 -85.0 -47.8 [expr {-3 * $pitch - $bottom_plate + 0.5}]
+stack -48.8 -84.5 4 5
+hwire m4 -49.3 -23.9 -84.5 1.0
 
 # strap across the channel to the right of or above a unit centre, from plate edge to plate edge
 proc strap {layer x y right edge half} {
@@ -208,18 +217,17 @@ foreach {row roles} $rows {
 
 # switch cluster below the array
 
-# The bootstrap starts only if Mkick pulls pgate below top faster than Mpgate_up holds it there.
-# Extracted at slow, 3 fF from gate to pgate was enough to stop it, so the two nets never run side by
-# side: a vss bus lies between them above and below the row, and pgate stays at the pmos end.
+# Coupling from gate to pgate works against the start and costs boost, so the two nets never run
+# side by side: a vss bus lies between them above and below the row, and pgate stays at the pmos end.
 set row_y -95.2
 set strip_y [expr {$row_y - 7.6}]
 set lower_bus [dict create]
 set upper_bus [dict create]
-foreach net {sample sample_b pgate vss gate} step {1.68 2.68 3.68 4.68 5.68} {
+foreach net {sample_late sample sample_b pgate vss gate} step {0.68 1.68 2.68 3.68 4.68 5.68} {
     dict set lower_bus $net [expr {$strip_y + $step}]
 }
 set level [expr {$row_y + 2.2}]
-foreach net {pgate vss gate pzp bottom vh vdd top} {
+foreach net {pgate vss gate pzp bottom vh vdd top sample_b sample_late} {
     dict set upper_bus $net $level
     set level [expr {$level + 1.0}]
 }
@@ -234,20 +242,6 @@ proc reach {dictionary net x} {
     } else {
         dict set extents $net [list $x $x]
     }
-}
-
-# kit inverter with its input and output on the lower buses and vdd on the upper one
-proc inverter {name x y input output lower lower_name upper upper_name} {
-    upvar $lower_name lower_reach $upper_name upper_reach
-    getcell sg13g2_inv_1 child 0 0 parent [um $x] [um $y]
-    identify $name
-    stack [expr {$x + 0.4675}] [dict get $lower $input] 1 2
-    stack [expr {$x + 0.97}] [dict get $lower $output] 1 2
-    reach lower_reach $input [expr {$x - 0.5}]
-    reach lower_reach $output [expr {$x + 0.97}]
-    vwire m1 [expr {$x + 0.72}] [expr {$y + 3.78}] [expr {[dict get $upper vdd] + 0.2}] 0.3
-    stack [expr {$x + 0.72}] [dict get $upper vdd] 1 2
-    reach upper_reach vdd [expr {$x + 0.72}]
 }
 
 # a row of MOS from x in a direction (1 right, -1 left), each with its contacts wired up to the
@@ -285,15 +279,31 @@ proc row_width {entries} {
     return $width
 }
 
+# pmos in an n-well of their own, tied to a net on the buses above: the tap sits at the right end and
+# the row runs leftwards from it; returns the well's left edge
+proc nwell_row {right y net entries upper lower upper_name lower_name} {
+    upvar $upper_name upper_reach $lower_name lower_reach
+    set tap_x [expr {$right - 1.3}]
+    set left [expr {$tap_x - 0.3 - [row_width $entries] - 1.0}]
+    wire_row [expr {$left + 1.0}] 1 $y $entries $upper $lower upper_reach lower_reach
+    rect nwell $left [expr {$y - 1.6}] $right [expr {$y + 1.2}]
+    rect hvnsd [expr {$tap_x - 0.3}] [expr {$y - 0.3}] [expr {$tap_x + 0.3}] [expr {$y + 0.3}]
+    square hvnsc $tap_x $y 0.08
+    vwire m1 $tap_x [expr {$y - 0.15}] [expr {[dict get $upper $net] + 0.2}] 0.3
+    stack $tap_x [dict get $upper $net] 1 2
+    reach upper_reach $net $tap_x
+    return $left
+}
+
 # pmos on the boosted well, its tap, then the nmos, ending short of the vh spine;
 # name, left and right contacts, gate
 set pmos_row {
-    pgate_up      pgate  top    gate
+    pgate_hold    pgate  vdd    sample_late
     top_gate      gate   top    pgate
     charge_top    vdd    top    gate
 }
 set nmos_row {
-    kick          pgate  bottom sample
+    kick          pgate  bottom sample_late
     pgate_down    pgate  bottom gate
     gate_off      gate   vss    sample_b
     charge_bottom bottom vss    sample_b
@@ -316,19 +326,36 @@ vwire m1 $tap_x [expr {$row_y - 0.15}] [expr {[dict get $upper_bus top] + 0.2}] 
 stack $tap_x [dict get $upper_bus top] 1 2
 reach upper_reach top $tap_x
 
-# inverter for sample_b left of the well, and a substrate tie strip joined to its ground rail
-set inverter_x [expr {$well_left - 5.0}]
+# inverters for sample_b and sample_late left of the well, on hv devices: their pmos have an n-well of
+# their own on vdd
+set x [wire_row [expr {$well_left - 3.0}] -1 $row_y {
+    invert_sample_n sample_b    vss sample
+    invert_late_n   sample_late vss sample_b
+} $upper_bus $lower_bus upper_reach lower_reach]
+set inverter_well_right [expr {$x - 2.0}]
+set inverter_well_left [nwell_row $inverter_well_right $row_y vdd {
+    invert_late_p   sample_late vdd sample_b
+    invert_sample_p sample_b    vdd sample
+} $upper_bus $lower_bus upper_reach lower_reach]
+foreach net {sample_b sample_late} link_x [list [expr {$well_left - 1.5}] [expr {$well_left - 2.3}]] {
+    stack $link_x [dict get $upper_bus $net] 2 3
+    stack $link_x [dict get $lower_bus $net] 2 3
+    vwire m3 $link_x [dict get $lower_bus $net] [dict get $upper_bus $net] 0.4
+    reach upper_reach $net $link_x
+    reach lower_reach $net $link_x
+}
+
+# substrate tie strip under the row, joined to the vss bus at its left end
+set inverter_x [expr {$inverter_well_left - 1.5}]
 rect psd [expr {$inverter_x + 1.2}] [expr {$strip_y - 0.3}] $row_end [expr {$strip_y + 0.3}]
 for {set x [expr {$inverter_x + 2.0}]} {$x < $row_end - 0.2} {set x [expr {$x + 0.5}]} {
     square psc $x $strip_y 0.08
 }
 hwire m1 [expr {$inverter_x - 0.6}] $row_end $strip_y 0.44
-
-inverter invert_sample $inverter_x $strip_y sample sample_b $lower_bus lower_reach $upper_bus upper_reach
 vwire m1 [expr {$inverter_x - 0.6}] [expr {$strip_y - 0.22}] [expr {[dict get $upper_bus vss] + 0.2}] 0.3
-hwire m1 [expr {$inverter_x - 0.75}] $inverter_x $strip_y 0.44
 stack [expr {$inverter_x - 0.6}] [dict get $upper_bus vss] 1 2
 reach upper_reach vss [expr {$inverter_x - 0.6}]
+reach lower_reach sample [expr {$inverter_x - 0.5}]
 
 # the array's nets onto the buses
 stack $spine [dict get $upper_bus vh] 2 4
@@ -356,7 +383,7 @@ foreach net {gate pgate vss} x [list $row_end [expr {$well_right + 1.5}] [expr {
 set reset_y -12.2
 set reset_strip_y -16.4
 set reset_lower [dict create mid_rst [expr {$reset_strip_y + 1.68}] mid_rst_b [expr {$reset_strip_y + 2.68}]]
-set reset_upper [dict create reset_middle -10.8 zero -9.8 vbuf -8.8 vdd -7.8]
+set reset_upper [dict create reset_middle -10.8 zero -9.8 vbuf -8.8 vdd -7.8 mid_rst_b -6.8 vss -5.8]
 set reset_upper_reach [dict create]
 set reset_lower_reach [dict create]
 set x [wire_row [expr {[lindex $vs_end 0] - 1.5}] -1 $reset_y {
@@ -375,14 +402,30 @@ lassign [pads reset_vs $reset_vs_x $reset_y] left_x right_x pad_y
 rect m1 [expr {$right_x - 0.13}] [expr {$pad_y - 0.08}] [lindex $vs_end 0] [expr {$pad_y + 0.2}]
 stack {*}$vs_end 1 6
 
-# inverter for mid_rst_b, substrate ties and ground from the array
-set reset_inverter_x [expr {$x - 2.0 - 1.44}]
-inverter invert_reset $reset_inverter_x $reset_strip_y mid_rst mid_rst_b $reset_lower reset_lower_reach \
-    $reset_upper reset_upper_reach
-set tie_left [expr {$reset_inverter_x + 1.7}]
+# inverter for mid_rst_b on hv devices, clear of the thin-oxide pair, its pmos in an n-well on vdd
+set x [wire_row [expr {$x - 2.0}] -1 $reset_y {
+    invert_reset_n mid_rst_b vss mid_rst
+} $reset_upper $reset_lower reset_upper_reach reset_lower_reach]
+set reset_well_left [nwell_row [expr {$x - 2.0}] $reset_y vdd {
+    invert_reset_p mid_rst_b vdd mid_rst
+} $reset_upper $reset_lower reset_upper_reach reset_lower_reach]
+set reset_link_x [expr {$reset_well_left - 1.0}]
+stack $reset_link_x [dict get $reset_upper mid_rst_b] 2 3
+stack $reset_link_x [dict get $reset_lower mid_rst_b] 2 3
+vwire m3 $reset_link_x [dict get $reset_lower mid_rst_b] [dict get $reset_upper mid_rst_b] 0.4
+reach reset_upper_reach mid_rst_b $reset_link_x
+reach reset_lower_reach mid_rst_b $reset_link_x
+
+# substrate ties and ground from the array
+set reset_inverter_x [expr {$reset_link_x - 1.5}]
+set tie_left [expr {$reset_inverter_x + 1.2}]
 rect psd $tie_left [expr {$reset_strip_y - 0.3}] -62.0 [expr {$reset_strip_y + 0.3}]
-for {set x [expr {$tie_left + 0.3}]} {$x < -62.1} {set x [expr {$x + 0.5}]} {square psc $x $reset_strip_y 0.08}
-hwire m1 [expr {$reset_inverter_x + 1.0}] -61.0 $reset_strip_y 0.44
+for {set x [expr {$tie_left + 0.8}]} {$x < -62.1} {set x [expr {$x + 0.5}]} {square psc $x $reset_strip_y 0.08}
+hwire m1 [expr {$reset_inverter_x - 0.6}] -61.0 $reset_strip_y 0.44
+vwire m1 [expr {$reset_inverter_x - 0.6}] [expr {$reset_strip_y - 0.22}] [expr {[dict get $reset_upper vss] + 0.2}] 0.3
+stack [expr {$reset_inverter_x - 0.6}] [dict get $reset_upper vss] 1 2
+reach reset_upper_reach vss [expr {$reset_inverter_x - 0.6}]
+reach reset_lower_reach mid_rst [expr {$reset_inverter_x - 0.5}]
 rect m5 -61.5 -17.4 [expr {-2 * $pitch - $bottom_plate + 0.5}] -15.4
 stack -61.0 $reset_strip_y 1 5
 set port_x [expr {$reset_inverter_x - 1.5}]

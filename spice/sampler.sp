@@ -1,25 +1,35 @@
 * sampler: bootstrapped hv sampling switch, hold and 1/4 divider array, vs reset
 .subckt sampler pzp vh vs sample mid_rst zero vbuf vdd vss
 
-* phase inverters
-Xinvert_sample sample_b sample vdd vss sg13g2_inv_1
-Xinvert_reset mid_rst_b mid_rst vdd vss sg13g2_inv_1
+* phase inverters on hv devices, which leak pA where a kit inverter leaks nA at fast, 70 C
+XMinvert_sample_p sample_b sample vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sample_b edge within 1 ns into Mgate_off and Mcharge_bottom at slow
+XMinvert_sample_n sample_b sample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the pmos
+XMinvert_late_p sample_late sample_b vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sample again, after sample_b, for the kick
+XMinvert_late_n sample_late sample_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the pmos
+XMinvert_reset_p mid_rst_b mid_rst vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives one thin-oxide gate
+XMinvert_reset_n mid_rst_b mid_rst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
 * sampling switch
 XMswitch pzp gate vh vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow and long: 2 pA from vh at Vgs = +0.1 V, ff 70 C; 5 us time constant on 2.4 pF is ample at 200 Hz
 
-* boost capacitor, one array unit
-XCboost top bottom cap_cmim w=18.2u l=18.2u ; 497 fF against about 15 fF on gate, so Vgs = 0.97 vdd
+* boost capacitor, three array units
+XCboost1 top bottom cap_cmim w=18.2u l=18.2u ; 1.5 pF, so Vgs stays above 0.9 vdd with 40 fF more on pgate and below 2.62 V at fast
+XCboost2 top bottom cap_cmim w=18.2u l=18.2u
+XCboost3 top bottom cap_cmim w=18.2u l=18.2u
 XMcharge_bottom bottom sample_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in far less than a clock
-XMcharge_top vdd gate top top sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, the highest node in either phase; L = 1 um leaks 1.1 pA off top at the peak (fast, 70 C), 5.5 pA at 0.45 um
+XMcharge_top vdd gate top top sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; well on top, the highest node in either phase; L = 1 um leaks 1.1 pA a micrometre off top at the peak (fast, 70 C), 5.5 pA at 0.45 um; W = 2 um recharges 1.5 pF within 100 ns at slow
 XMinput bottom gate pzp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; puts the capacitor under the input in track
 
 * gate drive
+* pgate holds Mtop_gate off in hold. Mpgate_hold and Mkick form an inverter on sample_late, so pgate
+* goes to bottom at the start with nothing holding it up, and back to vdd at the turn-off against any
+* coupling from the falling gate and top. sample_late follows sample_b, so the kick starts only once
+* Mgate_off and Mcharge_bottom are off, however slow the edge of sample.
 XMtop_gate gate pgate top top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate rises in tens of ns
 XMgate_off gate sample_b vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outdrives Mtop_gate so the gate falls while Mtop_gate is still on; L = 1 um leaks 1.3 pA at 2.44 V (fast, 70 C), 15 pA at 0.45 um
-XMpgate_up pgate gate top top sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds Mtop_gate off in hold
+XMpgate_hold pgate sample_late vdd top sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; well on top, so pgate above vdd in track reverse-biases nothing; pgate up within 10 ns at sf, 0 C
 XMpgate_down pgate gate bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps Mtop_gate at Vgs = -vdd in track
-XMkick pgate sample bottom vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts the track phase before the gate is up
+XMkick pgate sample_late bottom vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts the track phase before the gate is up, with 40 fF more on pgate
 
 * hold capacitor, C_H = 4 units
 XChold1 vh vss cap_cmim w=18.2u l=18.2u ; unit of the array, 500 fF
@@ -33,7 +43,7 @@ XClower1 vs vss cap_cmim w=18.2u l=18.2u
 XClower2 vs vss cap_cmim w=18.2u l=18.2u
 XClower3 vs vss cap_cmim w=18.2u l=18.2u
 
-* dummy ring around the 3 by 4 core, and the three dummies inside it
+* dummy ring around the 3 by 4 core, less two boost units at its lower left, and the three dummies inside it
 XCdummy1 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy2 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy3 vss vss cap_cmim w=18.2u l=18.2u
@@ -53,8 +63,6 @@ XCdummy16 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy17 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy18 vss vss cap_cmim w=18.2u l=18.2u
 XCdummy19 vss vss cap_cmim w=18.2u l=18.2u
-XCdummy20 vss vss cap_cmim w=18.2u l=18.2u
-XCdummy21 vss vss cap_cmim w=18.2u l=18.2u
 
 * vs reset to zero, a T switch whose middle node follows vbuf while open
 * zero is the ladder's tap at V_REF/6, inside the buffer's input range at every corner, so the buffer

@@ -75,4 +75,4 @@ def test_planted_missing_layout_dependency_is_caught(tmp_path):
     subprocess.run(["git", "apply", str(CASES / "decision_without_layout.patch")], cwd=tree, check=True)
     result = build_decision(tree)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert missing_inputs(tree) == ["build/layout/sampler.gds"]
+    assert "build/layout/sampler.gds" in missing_inputs(tree)

@@ -102,10 +102,13 @@ repository's root:
 
 | command | what it does |
 |---|---|
-| `make decision` | builds the sequencer for d_cosim and runs one whole decision of the IP on transistors at the typical corner, printing the code, the latency and the held V_S on vs_out (`vs_out_v`) for each amplitude and start phase that the arbiter rows name |
+| `make decision` | builds the drawn sampler and the compiled and synthesised sequencer, then runs one whole decision of the IP on transistors at the typical corner: 2·V_OC = 0.870 V (`AMPLITUDE=` sets another), start one clock after an upward crossing |
 | `bash .ci/run` | installs the Debian and Python packages it needs, builds everything from source, runs the unit tests, the RTL tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-A decision at tt takes about 5 minutes (9 at 1.30 V, which runs at reltol 1e-4). `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
+`make decision` prints the build steps, then one line of the run's figures (`valid_time`, `code`, `code_error`,
+`latency_cycles`, the held V_S on vs_out as `vs_out_v`, `gate_max_v`, `stress_max_v`, `electrode_min_v`) and the
+arbiter rows that they meet, in about 4.5 minutes on one core (9 at 1.30 V, which runs at reltol 1e-4). At 0.870 V
+it prints code 2, a latency of 1.553 periods and vs_out_v near 0.317 V. `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the typical, slow and
 fast corners with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only
