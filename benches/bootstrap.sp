@@ -16,6 +16,24 @@ Vreference reference 0 0.6
 Rreference reference vref 10k
 Xladder vref zero tap_low tap_mid tap_high vdd 0 vdd 0 ladder
 
+* ladder start
+* The operating point of the 54 rhigh units is near-singular. Without a guess, gmin and source stepping
+* can fail in a mismatch sample, and the transient operating point that ngspice falls back on leaves
+* pzp and vh, which only leakage ties to anything, in a state that then drains the boost over the ms.
+.nodeset v(xladder.foot)=0 v(xladder.n1)=0.0111 v(xladder.n2)=0.0222 v(xladder.n3)=0.0333 v(xladder.n4)=0.0444
++ v(xladder.n5)=0.0556 v(xladder.n6)=0.0667 v(xladder.n7)=0.0778 v(xladder.n8)=0.0889 v(zero)=0.1000
++ v(xladder.n10)=0.1111 v(xladder.n11)=0.1222 v(xladder.n12)=0.1333 v(xladder.n13)=0.1444
++ v(xladder.n14)=0.1556 v(xladder.n15)=0.1667 v(xladder.n16)=0.1778 v(xladder.n17)=0.1889
++ v(xladder.n18)=0.2000 v(xladder.n19)=0.2111 v(xladder.n20)=0.2222 v(tap_low)=0.2333 v(xladder.n22)=0.2444
++ v(xladder.n23)=0.2556 v(xladder.n24)=0.2667 v(xladder.n25)=0.2778 v(tap_mid)=0.2889 v(xladder.n27)=0.3000
++ v(xladder.n28)=0.3111 v(xladder.n29)=0.3222 v(xladder.n30)=0.3333 v(xladder.n31)=0.3444
++ v(xladder.n32)=0.3556 v(xladder.tap_high)=0.3667 v(tap_high)=0.3667 v(xladder.n34)=0.3778 v(xladder.n35)=0.3889 v(xladder.n36)=0.4000
++ v(xladder.n37)=0.4111 v(xladder.n38)=0.4222 v(xladder.n39)=0.4333 v(xladder.n40)=0.4444
++ v(xladder.tap_over)=0.4556 v(xladder.n42)=0.4667 v(xladder.n43)=0.4778 v(xladder.n44)=0.4889
++ v(xladder.n45)=0.5000 v(xladder.n46)=0.5111 v(xladder.n47)=0.5222 v(xladder.n48)=0.5333
++ v(xladder.n49)=0.5444 v(xladder.n50)=0.5556 v(xladder.n51)=0.5667 v(xladder.n52)=0.5778
++ v(xladder.n53)=0.5889 v(vref)=0.6
+
 * harvester released at an upward zero crossing, pzn grounded
 * The current stops at the peak, where it is zero anyway, so pzp stays at 2*V_OC for the restarts.
 Bpiezo 0 pzp I=(time > crossing && time < peak) ?

@@ -245,10 +245,18 @@ the entry says otherwise.
      - Own rows ``ip_active_current`` (850 nA) and ``sequencer_active_current`` (150 nA) at tt; the locked
        ``active_current`` stays in signoff/pending with a 'tool:' reason that gives their sum.
    * - R24
-     - BOOTSTRAP_R24_CASE
+     - Slow corner (ss, 1.08 V, 0 C), transfer bench on the extracted core with 5 fF between gate and pgate. Mkick
+       and Mpgate_up fight over pgate, bottom creeps to 0.54 V, the gate never rises and the slope error reads
+       -99.99%. The drawn core had 0.72 fF there.
      - Serious
-     - BOOTSTRAP_R24_FIX
-     - BOOTSTRAP_R24_TEST
+     - Mpgate_up is gone. pgate is pulled up by Mpgate_hold (hv PMOS from vdd) and down by Mkick, both gated by
+       sample_late, a copy of sample taken after sample_b, so the two act as one inverter on pgate and nothing fights
+       the kick, and the kick starts only once Mgate_off and Mcharge_bottom are off. The boost capacitor is three
+       units (1.5 pF), which pays for the charge that the coupling to pgate takes, and Mcharge_top (2/1 um)
+       recharges it within 100 ns at slow. The two new units sit in the dummy ring, so the core's centroid is
+       unchanged. DRC clean and LVS matched (design notes, sampler and layout).
+     - Own rows ``bootstrap_margin`` at every corner and ``bootstrap_mismatch`` over 30 samples at slow, both on the
+       margin copy of R31, and the sampler's own ``signoff run signoff/sampler.toml``.
    * - R25
      - ``git clone``, then ``make decision``: no build/layout/sampler.gds, every arbiter row unmeasured, exit 2.
      - Serious
@@ -291,20 +299,30 @@ the entry says otherwise.
        at fast against every latch low.
      - ``powerdown_current`` at fast, and own row ``powerdown_worst_state``, which fails a run that lost the state.
    * - R30
-     - BOOTSTRAP_R30_CASE
+     - Slow NMOS with fast PMOS, 1.08 V, 0 C: the start (Mkick against Mpgate_up) and the turn-off (Mgate_off
+       against Mtop_gate) both set an NMOS against a PMOS, and no signoff corner is skewed.
      - Serious
-     - BOOTSTRAP_R30_FIX
-     - BOOTSTRAP_R30_TEST
+     - The start no longer has a race (R24). At turn-off Mpgate_hold pulls pgate to vdd as sample_late falls, so
+       Mtop_gate is off within 10 ns at the skewed corner and the gate falls to 0 V. The crossings configuration has
+       the skewed case sf_cold_low.
+     - ``make crossings``, bootstrap bench at sf_cold_low (doc/crossings.md).
    * - R31
-     - BOOTSTRAP_R31_CASE
+     - The race failed only in the extraction (1 fF estimated, 6.2 fF drawn), so a schematic with 20 fF added but
+       without the extraction's loads could pass where the part fails.
      - Minor
-     - BOOTSTRAP_R31_FIX
-     - BOOTSTRAP_R31_TEST
+     - ``make margin`` takes signoff's own extraction of the drawn core (capacitance only, with the schematic's net
+       names), renames it sampler_margin and adds 20 fF from gate and 20 fF from top to pgate
+       (scripts/margin_copy.py, which fails when a net lost its name). The bootstrap rows run on that copy, and the
+       mismatch samples too.
+     - ``bootstrap_margin`` and ``bootstrap_mismatch``; ``tests/test_margin_copy.py`` on the copy's generator.
    * - R32
-     - BOOTSTRAP_R32_CASE
+     - A one-clock low glitch of ip_pos 2 ms into TRACK at 1.30 V reopens and recloses the switch with pzp near
+       1.18 V, a restart with the input high that no bench had run.
      - Serious
-     - BOOTSTRAP_R32_FIX
-     - BOOTSTRAP_R32_TEST
+     - benches/bootstrap.sp holds pzp at 2·V_OC = 1.30 V after the peak and recloses the switch after one clock
+       (30.5 us) and after a 100 ns hold. The restart after 100 ns is the worst case of every run, because the
+       boost capacitor has the least time to recharge.
+     - ``bootstrap_margin`` at every corner and ``bootstrap_mismatch`` at slow.
    * - R33
      - Whole IP powered down, fast, 70 C: 40 nA against 25 nA planned, 30 of it in the port switch's kit
        sg13g2_buf_8 and sg13g2_buf_1 on vdd.

@@ -28,11 +28,11 @@ def cell_files(settings):
     """Layouts and netlists that the configuration names for its cells."""
     library = settings.get("library", {})
     files = set()
-    for key in ("layout", "netlist"):
+    for key in ("layout", "netlist", "schematic"):
         if key in library:
             files.update(library[key].replace("{cell}", cell) for cell in library.get("cells", []))
     for cell in settings.get("cell", []):
-        files.update(cell[key].replace("{cell}", cell["name"]) for key in ("layout", "netlist") if key in cell)
+        files.update(cell[key].replace("{cell}", cell["name"]) for key in ("layout", "netlist", "schematic") if key in cell)
     return files
 
 

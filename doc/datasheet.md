@@ -16,7 +16,7 @@ the ladder's zero tap (V_REF/6, 0.1 V), and at clock 6 the sampling switch close
 node vh is reset too.
 
 At the upward zero crossing the raw `ip_pos` releases pzp and vs together, while vh is still at 0 V, and pzp swings
-freely from 0 V to 2·V_OC over half a period. The bootstrapped switch tracks it with a gate drive of about 0.9·vdd
+freely from 0 V to 2·V_OC over half a period. The bootstrapped switch tracks it with a gate drive of about 0.93·vdd
 and opens at the downward crossing, which is the peak. The divider holds V_S = V_REF/6 + 2·V_OC/4, the buffer copies
 it to `vs_out`, and after four clocks of settling one strobe of the three comparators gives the code. The reset
 level keeps the buffer inside its input range from the first moment of tracking, and the threshold taps sit on the
@@ -91,6 +91,26 @@ Offset sigma of the comparator was 0.68 mV over 10 mismatch samples at tt (`sign
 comparator --corner tt --samples 10`, before the output latch change, with the same input pair), and of the buffer
 0.66 mV over 100 seeds at tt in a deck outside the project. Neither has a row of its own.
 
+## Accuracy budget
+
+V_S is the hold node's voltage divided by C_A/(C_A + C_B) = 1/4, plus the zero tap. The extraction of the drawn core
+(Magic, capacitance only) puts 20.2 fF from vs to vss and 5.9 fF from vs to vh. The first adds to C_B and the second
+to C_A, so with 500 fF units the divider is (500 + 5.9)/(2000 + 5.9 + 20.2) = 0.24969 of vh. The table gives each
+term's share of the slope error at tt, against the plan's budget.
+
+| term | plan | drawn core | slope error |
+|---|---|---|---|
+| vs to vss, 20.2 fF | 10 fF in all | extracted | -1.00% |
+| vs to vh, 5.9 fF | | extracted | +0.88% |
+| both parasitics together | -0.5% | extracted | -0.12% |
+| array mismatch | 0.1% | not simulated, common-centroid array | |
+| charge injection, switch-off step and buffer input, by difference | 0.2% | ACCURACY_REST | ACCURACY_REST_PCT |
+| harvester loading by about 2.4 pF on vh | 0.01% | | |
+| total | within ±1.5% | ACCURACY_TOTAL_SOURCE | ACCURACY_TOTAL |
+
+The lateral coupling to vh nearly cancels the plate edges' load on vss, so the drawn core's slope error is smaller
+than the schematic's with its 10 fF estimate on vs (-0.447% at tt, design notes, layout).
+
 ## Threshold budget
 
 Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). Every column comes from the
@@ -130,11 +150,11 @@ low at bcs and falls further at 70 C.
 
 | block | file | first cut |
 |---|---|---|
-| sampler | spice/sampler.sp, layout/sampler.tcl | hv NMOS switch 0.4/2 um, boost cap of one 500 fF unit, C_H 4, C_A 1, C_B 3 units common-centroid in a 5 by 6 array with 21 dummies, vs reset to the zero tap by a T switch whose middle node follows vs_out; drawn, 22,500 um² |
-| port_switch | spice/port_switch.sp | hv NMOS 200 um (pzp) and 30 um (pzn), kit buffers on vdd, gates through 10 kOhm and 300 kOhm |
+| sampler | spice/sampler.sp, layout/sampler.tcl | hv NMOS switch 0.4/2 um, boost capacitor of three 500 fF units whose top-gate device is held off by an inverter on a delayed sample (no race at the start), C_H 4, C_A 1, C_B 3 units common-centroid in a 5 by 6 array with 19 dummies, vs reset to the zero tap by a T switch whose middle node follows vs_out, phase inverters on hv devices; drawn, 24,438 um² |
+| port_switch | spice/port_switch.sp | hv NMOS 200 um (pzp) and 30 um (pzn), driven by hv inverter pairs on vdd through 10 kOhm and 300 kOhm |
 | ota | spice/ota.sp | two-stage Miller, hv PMOS pair (90/3 um) on its own n-well tied to the tail, thin-oxide cascodes following the input |
 | bias | spice/bias.sp | weak-inversion beta multiplier with an rhigh resistor, start-up capacitor, hv foot switch |
-| ladder | spice/ladder.sp | 54 rhigh units of 2 by 160 um, zero tap 9, threshold taps 21, 26, 33, overrange tap 41, 2 pF on each tap, transmission-gate mux for comparator 3 |
+| ladder | spice/ladder.sp | 54 rhigh units of 2 by 160 um, zero tap 9, threshold taps 21, 26, 33, overrange tap 41, 2 pF on each tap, hv foot switch, transmission-gate mux for comparator 3 |
 | comparator | spice/comparator.sp | PMOS-input StrongARM behind 200 fF sampled inputs, NAND output latch set through hv inverters |
 | logic_power | spice/logic_power.sp | hv PMOS header, hv clamps on every sequencer output, hv retention latches cleared by rst_n only |
 | sequencer | rtl/sequencer.sv | about 200 kit cells after synthesis, on vdd_logic |

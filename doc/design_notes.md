@@ -61,19 +61,34 @@ runs at the corner named.
   Mgate_off on, and the two drained top before Mcharge_top let go. Mkick and Mpgate_hold now take sample_late, a
   second inverter after sample_b, so the kick starts only once Mgate_off and Mcharge_bottom are off. The same 30
   samples then read 0.9224 to 0.9236 vdd.
-- **Mpgate_hold's well on top leaks the boost in some mismatch samples (open).** One mismatch sample of 30 at the
-  skewed corner (crossings case sf_cold_low, sample 17) read 0.851 vdd at the peak after the start in RESET and
-  0.927 vdd after the restart, and one at ss with bcs passives (ss_passives_bcs, sample 4) read 0.836 vdd. In sample
-  17 the boost fell by 13 mV/ms from the start to the release, while pzp was grounded, and the extracted core
-  without the margin capacitors did the same (0.884 vdd). In RESET top sits 20 to 60 mV below vdd, so Mpgate_hold's
-  source at vdd is above its well. A deck of that sample alone in which Mpgate_hold's well went to vdd kept the
-  boost, as did one with the switch or Mpgate_down cut off, and with Mpgate_hold moved into the inverters' n-well
-  on vdd both cases read at least 0.910 vdd over their 30 samples. We did not trace the current path further. That
-  version is not kept: with it, the transfer bench of signoff/sampler.toml stopped at fast with "Timestep too
-  small" on the first edge of sample (100.005 us, trouble node xladder.n8), and a copy of that deck ran through with
-  the ladder replaced by sources or at maxord = 1. The rhigh ladder in the benches, not the sampler, is where Newton
-  fails, and that has to be settled before the well can move. Until then the two samples stand as misses of
-  bootstrap_mismatch in `make crossings`; the row itself holds only at slow, where all 30 samples pass.
+- **A failed operating point looked like a boost leak.** In `make crossings` trials of the bootstrap bench over 30
+  samples, one sample at the skewed corner (sf_cold_low, sample 17) read 0.851 vdd at the peak after the start in
+  RESET, and one at ss with bcs passives (ss_passives_bcs, sample 4) 0.836 vdd, with the boost falling by 13 mV/ms
+  while pzp was grounded. In RESET top sits 20 to 60 mV below vdd, so Mpgate_hold's source at vdd is slightly above
+  its well on top, and a trial with the well moved to vdd seemed to cure it. It did not: with the well on vdd,
+  ss_passives_bcs still missed in one sample (12, at 0.852 vdd). That run alone of its 31 printed "Transient op
+  started". The 54 rhigh units make the operating point near-singular ("singular matrix" on ladder nodes), gmin and
+  source stepping both failed, and the transient operating point that ngspice fell back on left zero at 57 mV
+  instead of 100 mV and vh at 11 mV. pzp and vh are tied to nothing but leakage and 22 nF, so that start carried
+  through the run. The same deck with 0 V ammeters on the boosted nodes happened to converge, and its boost held at
+  1.0157 V from 1 ms to 2 ms, with every device current on top and on the gate below 10 fA, so nothing leaks.
+  benches/bootstrap.sp now sets a .nodeset on every ladder node at its share of V_REF, and the operating point
+  converges by dynamic gmin stepping. With it, and the well still on vdd, ss_passives_bcs read 0.9101 to 0.9113 vdd
+  and sf_cold_low 0.9210 to 0.9217 vdd over their 30 samples. Decks of the two first seeds on the well-on-top copy read 0.922 and 0.912 vdd,
+  so those misses cannot be shown to be a leak either. The well stays on top: with it on vdd, Mpgate_hold's drain
+  would forward-bias into vdd once pgate, which follows bottom in track, passes vdd by a diode drop in overrange.
+  The crossings table (doc/crossings.md) holds the bootstrap bench at every case on this circuit.
+- **An lv foot switch in the ladder stopped the transfer bench.** The well trial above, run while the ladder's foot
+  switch was still an lv NMOS (2/0.13), stopped the transfer bench of signoff/sampler.toml at fast with "Timestep
+  too small" at 100.005 us, on the first edge of sample, trouble node xladder.n8. Nothing moves in the ladder before
+  it (n8 and zero hold to a nanovolt over the 60 us before the edge), so the report names a node that failed the
+  Newton test, not one that was disturbed. With only that foot switch put back the stop recurs at the same time
+  and node, and the same deck runs through with the foot switch replaced by a 400 Ohm resistor, with the rhigh
+  units as plain 111 kOhm resistors, at maxord = 1, or with the phases driving the sampler without the kit
+  inverters. It takes the sample edge and the lv PSP switch at the foot of the r3_cmc string (about 50 uV across
+  it) together. The foot switch has been a thick-oxide NMOS (4/0.45) since it was changed for its off leakage
+  (Comparator and ladder), and no bench has stopped this way since, so no setting was added. A bench that goes back
+  to an lv switch at the ladder foot should expect this stop.
 - **The margin coupling costs boost charge.** pgate swings from vdd in hold to bottom in track while the gate swings
   from 0 to top, so 20 fF from gate to pgate takes 2·vdd·20 fF from the boost capacitor, and 20 fF from top
   another vdd·20 fF. With one unit (497 fF) that alone holds Vgs near 0.87 vdd, and the schematic margin copy gave
@@ -104,9 +119,8 @@ inverters after each source, as the transfer bench does, and ngspice stopped wit
 edges in 3 of the 30 mismatch samples at ss, 1.08 V and 70 C (crossings run ss_hot_low, samples 8, 20 and 26, at
 100.005 us and 2.4 ms; trouble nodes in the ladder, zero and the sample source). A 1 us maximum step moved the
 stops but did not end them, while trap or reltol 1e-3 ran through. The same three samples with the sources on the
-ports ran to the end, and the sampler's own inputs now see the source's edge directly. The stops are a solver
-fault on the rhigh ladder under a fast edge rather than a fault of the kit cells alone (previous item), so the
-bench may yet need a setting for it.
+ports ran to the end, and the sampler's own inputs now see the source's edge directly. Those runs still had the
+ladder's lv foot switch, which took part in the same kind of stop in the transfer bench (above).
 
 In the bench the switch closes in RESET with pzp grounded, 2.3 ms before the release, and opens at the peak. pzp then stays at 2·V_OC, and the switch
 closes again after one clock (30.5 us) of hold, opens 40 us later and closes after 100 ns. The bench prints Vgs over
