@@ -28,30 +28,35 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-The rows below come from the `.ci/run` of commit a856602 on a clean clone. Its `signoff run signoff/bukvos.toml`
-simulated the sampler as its extracted layout and every other block as a schematic with estimated wire loads, and
-`signoff run signoff/sampler.toml` judged the drawn core alone (zero DRC errors, LVS match, slope on the extracted
-netlist at every corner, both planted sampler faults caught). Each cell is the worst over the row's runs at that
-corner, read from that run's logs under build/signoff/. Rows marked pending stand in signoff/pending with their
-reasons.
+The rows below come from the `.ci/run` of commit 9b494ab on a clean clone with an empty HOME. Its `signoff run
+signoff/bukvos.toml` simulated the sampler as its extracted layout (the bootstrap rows as the margin copy of that
+extraction, below) and every other block as a schematic with estimated wire loads, and `signoff run
+signoff/sampler.toml` judged the drawn core alone (zero DRC errors, LVS match, slope on the extracted netlist at
+every corner, both planted sampler faults caught, SIGNOFF PASS). Each cell is the worst over the row's runs at that
+corner, read from that run's values.csv and logs under build/signoff/. Rows marked pending stand in signoff/pending
+with their reasons.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| slope error of V_S against 2·V_OC | ±1.5% | -0.309% | -0.304% | -0.344% | extracted | met |
-| deviation from the best-fit line | 0.5% FS | 0.0003% | 0.005% | 0.0007% | extracted | met, stretch 0.25% met |
-| hold droop over 1 ms, referred to input | 20 mV | | | 1.60 mV | extracted | met |
-| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -1.69 to 2.24, -1.24 to 2.26, -0.83 to 1.47% | | | sampler extracted | met |
-| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.36, +0.56, +0.34% | +0.27, +0.55, +0.35% | +0.36, +0.63, +0.32% | sampler extracted | met |
+| slope error of V_S against 2·V_OC | ±1.5% | -0.311% | -0.304% | -0.348% | extracted | met |
+| deviation from the best-fit line | 0.5% FS | 0.0002% | 0.004% | 0.0008% | extracted | met, stretch 0.25% met |
+| hold droop over 1 ms, referred to input | 20 mV | | | 1.59 mV | extracted | met |
+| thresholds (low, mid, high), mean ± 3 sigma over 30 samples | ±8% | -2.30 to 2.87, -1.05 to 2.14, -0.73 to 1.47% | | | sampler extracted | met |
+| thresholds (low, mid, high), nominal (project rows) | ±8% | +0.36, +0.54, +0.32% | +0.27, +0.52, +0.33% | +0.46, +0.64, +0.30% | sampler extracted | met |
 | code, one amplitude per bin (0.435, 0.652, 0.870, 1.30 V) | 0 | 0, 0, 0, 0 | | | sampler extracted | met |
 | latency, one amplitude per bin | 2 periods | 1.553 at each | | | sampler extracted | met |
 | code, 0.663 and 0.843 V | 0 | 0, 0 | 0, 0 | 0, 0 | sampler extracted | met |
 | latency, 0.663 and 0.843 V | 2 periods | 1.553 | 1.553 | 1.553 | sampler extracted | met |
-| boosted gate at 1.30 V | 2.62 V | 2.426 V | 2.311 V | 2.523 V | sampler extracted | met |
-| device stress at 1.30 and 3.0 V | 3.3 V | 3.145, 3.239 V | 3.153, 3.229 V | 3.129, 3.250 V | sampler extracted | met |
-| start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.142 V, -38 mV | 3.145 V, -28 mV | 3.129 V, -50 mV | sampler extracted | met |
+| boosted gate at 1.30 V | 2.62 V | 2.478 V | 2.362 V | 2.588 V | sampler extracted | met |
+| device stress at 1.30 and 3.0 V | 3.3 V | 3.146, 3.239 V | 3.154, 3.229 V | 3.130, 3.250 V | sampler extracted | met |
+| start in a negative half after a flip, 1.30 V: stress, lowest electrode (project rows) | 3.3 V, -0.1 V | 3.143 V, -38 mV | 3.150 V, -28 mV | 3.128 V, -50 mV | sampler extracted | met |
 | port switch: RESET of a Cp flipped to 3.2 V, clocks to 0.1 V and lowest electrode (project rows) | 4 clocks, -0.1 V | 1.56, -38 mV | 3.31, -29 mV | 1.00, -50 mV | schematic | met |
-| active current | 1000 nA | no figure | | | | pending: unmet after three attempts, the power run stops (R15, R19) |
-| powered-down current | 50 nA | | | no figure | | pending, as above |
+| boosted Vgs over vdd, starts and restarts (project row) | at least 0.9 | 0.926 | 0.923 | 0.922 | margin copy of the extraction | met |
+| boosted Vgs over vdd, 30 mismatch samples (project row) | at least 0.9 | | 0.922 to 0.924 | | margin copy of the extraction | met |
+| active current | 1000 nA | no figure | | | | pending, tool: the kit's flip-flop stops ngspice; the two rows below stand in, 346.8 nA together |
+| active current but the sequencer's cells (project row) | 850 nA | 223.6 nA | | | sampler extracted | met |
+| active current of the sequencer's cells (project row) | 150 nA | 123.2 nA | | | kit typical Liberty, clock input cell on transistors | met |
+| powered-down current, worst retained state | 50 nA | | | 7.92 nA | sampler extracted | met |
 | buffer phase margin | 45° | 73.0° | 80.8° | 63.1° | schematic | met |
 | bias start-up | 500 us | 5.6 us | 8.7 us | 3.2 us | schematic | met |
 | buffer input gate current (project row) | 0.3 pA | | | 0.013 pA | schematic | met (the shunts' few fA; the hv model has no gate tunnelling) |
@@ -60,29 +65,38 @@ reasons.
 | model against transistors | 1% | | | | | pending: model not built |
 | logic bench, flow slack and violations | 0 | | | | | pending: not built |
 
-Over the 30 samples at tt the thresholds' sigma is 0.66, 0.58 and 0.38% (low, mid, high), read from that CI's run
-logs (sampler extracted), and every search trial of every run reached its strobe with the output latch agreeing with the StrongARM.
+Over the 30 samples at tt the thresholds' sigma is 0.86, 0.53 and 0.37% (low, mid, high), read from that CI's run
+logs (sampler extracted), and every search trial of every run reached its strobe with the output latch agreeing
+with the StrongARM.
 
-The power rows have no figure. The power run, with the synthesised sequencer on the kit's cells, stops with
-"Timestep too small" 25 us in. Three attempts, recorded in doc/design_notes.md (logic supply and sequencer),
-trace the stops to the kit's flip-flop on the kit's PSP model in ngspice 45: a toy of three kit flops stops the
-same way at every setting tried. The rows stand in signoff/pending as unmet.
+The kit's flip-flop (sg13g2_dfrbpq_1 on psp103.osdi) does not run through a decision in ngspice 45, so the active
+current comes in two parts whose limits add up to the specification's 1000 nA. `power_active` runs one whole
+decision at 0.870 V with the sequencer's RTL under d_cosim behind its kit output cells and takes vdd's and V_REF's
+current from start to valid (127.0 nA from vdd, 96.6 nA from V_REF). `sequencer_power` simulates the same decision
+in Icarus on the synthesised netlist, reads its VCD into OpenSTA's report_power with the kit's typical Liberty, and
+takes the clock input cell's current at the bench's 20 ns edge from a transistor run of that cell. OpenSTA counts
+the flops' unconditioned clock power on top of the state-dependent groups, so that figure is about 42 nA high
+(design notes, logic supply and sequencer). The powered-down run holds the whole IP with the synthesised sequencer
+on transistors and en low throughout, so no kit flop is ever powered, and starts the retention and comparator
+latches at code 3 with over and valid set. At fast the 7.92 nA splits as V_REF 2.44, comparators 3.02, logic_power
+0.95, sampler 0.83, bias 0.33, buffer 0.20 and port switch 0.14 nA.
 
 Every arbiter run gives the right code. The arbiter bench clock is a PULSE source with real 20 ns edges, so ngspice
 meets each edge at a breakpoint (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid
 rises, and only the three runs that hold the boosted gate keep reltol 1e-4; the others run at 1e-3 with chgtol
 1e-15, which keeps the StrongARM's decisions honest in long steps (design notes, comparator).
 
-That CI took 40 minutes on 8 cores, with no other work on the machine. Its run folders' times (from the deck
-written to the log's last line) add up to 272 minutes, 164 in the 19 arbiter runs and 86 in the 33 thresholds
-runs, so 8 cores need 34 minutes for the runs alone. The longest are the slow arbiter runs. The CIs of 84d0c13 and
-360ee6f, whose thresholds search started from an older first guess and took 15.2 trials a run against 13.6, took
-35 and 40 minutes (254 and 275 minutes of runs) and printed the same figures in every other row. The CI time
-stands in signoff/pending.
+The bootstrap rows run on a margin copy of the drawn core that `make margin` writes: signoff's own extraction of
+the core with 20 fF added from gate and from top to pgate, the node that holds the top-gate device off. The bench
+starts the switch in RESET at 0.26 and 1.30 V and restarts it with pzp at 1.30 V after one clock and after 100 ns,
+the worst case at every corner.
+
+That CI took 34 minutes on 8 cores and 236 CPU-minutes, with `make crossings` running at nice 19 beside it. The CI
+time stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
-(`make plots RUNS=...`), both from the CI run of commit 84d0c13 at tt, with the sampler extracted. The decision
+(`make plots RUNS=...`), both from the CI run of commit 9b494ab at tt, with the sampler extracted. The decision
 plot is the arbiter run at 0.870 V: code 2 after 1.553 periods, with the run ending one clock after valid. vs_out
 rests at the zero tap, 0.1 V, until the release. The band on vs_out during tracking is
 comparator 3's kickback at each strobe.
@@ -119,7 +133,9 @@ The configuration is of kind `models`, and signoff does not check there that a c
 block is transistors or that a figure came from a simulation. Here the corners come from signoff's own model
 headers (every deck uses `{vdd}` and no model or temperature of its own), every block in spice/ is made of the
 kit's devices and standard cells at transistor level, and every figure is printed by ngspice or by a post script
-that reads that run's ngspice output.
+that reads that run's ngspice output. The one exception is `sequencer_power`, a command with no corner, whose figure
+is OpenSTA's report_power on the kit's typical Liberty plus one ngspice run of the clock input cell, both made
+inside that command from an Icarus simulation that it also runs.
 
 ## Repository
 
@@ -127,8 +143,8 @@ that reads that run's ngspice output.
 |---|---|
 | spice/ | one block a file: sampler, port_switch, ota, bias, ladder, comparator, logic_power, and the top level bukvos |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the bench harvester and rectifier, and the sequencer's d_cosim wrapper |
-| scripts/ | the best-fit line, the stress scan, synthesis and netlist conversion, plots |
+| benches/ | ngspice decks, the bench harvester and rectifier, the sequencer's d_cosim wrapper, and the Icarus bench of the sequencer's power run |
+| scripts/ | the best-fit line, the stress scan, synthesis and netlist conversion, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
 | tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configuration and the open items |
 | doc/ | datasheet, design review, design notes, plots |
