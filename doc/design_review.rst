@@ -277,7 +277,9 @@ the entry says otherwise.
    * - R27
      - CI took 35 to 40 minutes on 8 cores against 30, before the model, logic and flow benches.
      - Minor
-     - Not met. No run that a locked row reads was shortened. CI_TIME_R27
+     - Not met. No run that a locked row reads was shortened. The CI of 9b494ab, which adds the bootstrap,
+       power_active and sequencer_power benches and a powered-down run that finishes, took 34 minutes on 8 cores
+       (236 CPU-minutes) with ``make crossings`` running at nice 19 beside it.
      - ``ci_time`` in signoff/pending.
    * - R28
      - Kit typical Liberty, 46 sg13g2_dfrbpq_1 at 32.768 kHz: about 40 nA of clock and 20 nA of leakage against the
@@ -328,5 +330,6 @@ the entry says otherwise.
        sg13g2_buf_8 and sg13g2_buf_1 on vdd.
      - Serious
      - The port switches' drivers are inverters on hv devices, the ladder's foot switch an hv NMOS, and the sampler's
-       two kit inverters the block's own on hv devices. POWERDOWN_R33
+       two kit inverters the block's own on hv devices. Each block's rows still hold (port_switch, thresholds and
+       arbiter in CI). The whole IP then draws 7.92 nA at fast, against 40.8 nA before, in the CI of 9b494ab.
      - ``powerdown_current`` at fast.

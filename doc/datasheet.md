@@ -59,17 +59,23 @@ The thresholds are the geometric means of the ideal points 0.435, 0.652, 0.870 a
 
 Figures come from ngspice with the kit's models. The sampler is its extracted layout (Magic, capacitance only) in
 every bench that holds it, and every other block is a schematic with estimated wire loads. "CI" means the
-`signoff run signoff/bukvos.toml` in the `.ci/run` of commit a856602 on a clean clone, whose rows the README lists.
+`signoff run signoff/bukvos.toml` in the `.ci/run` of commit 9b494ab on a clean clone, whose rows the README lists.
 A bench named alone means `signoff sim signoff/bukvos.toml BENCH --corner C`, run once at each corner while
 designing. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V, 70 C, passives bcs).
 
 | parameter | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| slope of V_S against 2·V_OC, error from 1/4 | -0.309% | -0.304% | -0.344% | ±1.5% | transfer in CI, extracted, 9 levels from 0.26 to 1.30 V |
-| largest deviation from the best-fit line | 0.0003% FS | 0.005% FS | 0.0007% FS | 0.5% FS | transfer in CI, extracted |
-| held V_S at 2·V_OC = 0, from the fit | 99.66 mV | 99.78 mV | 99.66 mV | zero tap, V_REF/6 | transfer in CI, extracted |
-| boost voltage 1 us before the peak, lowest over the levels | 1.076 V | 0.967 V | 1.160 V | | transfer in CI, extracted, switch closed 2.3 ms before the release |
-| hold droop over 1 ms, referred to 2·V_OC, pzp at -0.1 V | | | 1.60 mV | 20 mV | droop in CI, extracted |
+| slope of V_S against 2·V_OC, error from 1/4 | -0.311% | -0.304% | -0.348% | ±1.5% | transfer in CI, extracted, 9 levels from 0.26 to 1.30 V |
+| largest deviation from the best-fit line | 0.0002% FS | 0.004% FS | 0.0008% FS | 0.5% FS | transfer in CI, extracted |
+| held V_S at 2·V_OC = 0, from the fit | 99.70 mV | 99.83 mV | 99.72 mV | zero tap, V_REF/6 | transfer in CI, extracted |
+| boost voltage 1 us before the peak, lowest over the levels | 1.162 V | 1.048 V | 1.272 V | | transfer in CI, extracted, switch closed 2.3 ms before the release |
+| hold droop over 1 ms, referred to 2·V_OC, pzp at -0.1 V | | | 1.59 mV | 20 mV | droop in CI, extracted |
+| boosted Vgs over vdd, worst of starts at 0.26 and 1.30 V and restarts at 1.30 V after one clock and 100 ns | 0.926 | 0.923 | 0.922 | 0.9 | bootstrap in CI, margin copy of the extraction |
+| the same, 30 mismatch samples | | 0.922 to 0.924 | | 0.9 | bootstrap in CI, margin copy of the extraction |
+| boosted gate at 2·V_OC = 1.30 V, whole decision | 2.478 V | 2.362 V | 2.588 V | 2.62 V | arbiter in CI, extracted |
+| active current but the sequencer's cells, one decision at 0.870 V | 223.6 nA | | | 850 nA | power_active in CI, extracted sampler |
+| active current of the sequencer's cells, one decision at 0.870 V | 123.2 nA | | | 150 nA | sequencer_power in CI, kit typical Liberty and the clock input cell on transistors |
+| powered-down current, worst retained state | 0.65 nA | | 7.92 nA | 50 nA at fast | power in CI |
 | buffer phase margin, 3 comparators and 0.5 pF | 73.0° | 80.8° | 63.1° | 45° | ota in CI |
 | buffer supply current | 85 nA | 61 nA | 137 nA | 250 nA budget | ota in CI |
 | buffer error at 0.1 / 0.425 V | 0.07 / 0.01 mV | 0.14 / 0.10 mV | -0.05 / -0.16 mV | 1 mV | ota in CI |
@@ -83,7 +89,7 @@ designing. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fas
 | comparator kickback on a tap one clock later | 0.032 mV | 0.034 mV | 0.015 mV | 0.5 mV | comparator |
 | comparator supply at 32 kHz clocking | 12.2 nA | 8.8 nA | 28.0 nA | | comparator |
 | comparator wrong decisions, glitches, idle wrong decisions | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | comparator |
-| ladder taps (9, 21, 26, 33, 41 units) at tt | 0.09986, 0.23297, 0.28843, 0.36608, 0.45482 V | | | 0.1000, 0.2333, 0.2889, 0.3667, 0.4556 V | ladder |
+| ladder taps (9, 21, 26, 33, 41 units) at tt | 0.09986, 0.23297, 0.28843, 0.36608, 0.45482 V | | | 0.1000, 0.2333, 0.2889, 0.3667, 0.4556 V | ladder, before the hv foot switch, which moved every tap by at most 0.08 mV |
 | ladder current from vref | 97.8 nA | 73.6 nA | 143.9 nA | 100 nA budget | ladder |
 | logic_power current with en low | 0.065 nA | 0.0076 nA | 0.72 nA | 15 nA budget | logic_power |
 
@@ -104,9 +110,9 @@ term's share of the slope error at tt, against the plan's budget.
 | vs to vh, 5.9 fF | | extracted | +0.88% |
 | both parasitics together | -0.5% | extracted | -0.12% |
 | array mismatch | 0.1% | not simulated, common-centroid array | |
-| charge injection, switch-off step and buffer input, by difference | 0.2% | ACCURACY_REST | ACCURACY_REST_PCT |
+| charge injection, switch-off step and buffer input, by difference | 0.2% | transfer in CI, tt | -0.19% |
 | harvester loading by about 2.4 pF on vh | 0.01% | | |
-| total | within ±1.5% | ACCURACY_TOTAL_SOURCE | ACCURACY_TOTAL |
+| total | within ±1.5% | transfer in CI, tt, extracted | -0.311% |
 
 The lateral coupling to vh nearly cancels the plate edges' load on vss, so the drawn core's slope error is smaller
 than the schematic's with its 10 fF estimate on vs (-0.447% at tt, design notes, layout).
@@ -132,19 +138,46 @@ ladder's 0.11 mV. The worst mean ± 3 sigma, 2.26% at the mid threshold, leaves 
 
 ## Current budget
 
+Active, one decision at 0.870 V at tt (CI of 9b494ab):
+
+| part | current | limit | source |
+|---|---|---|---|
+| every device but the sequencer's cells, from vdd | 127.0 nA | | power_active in CI, extracted sampler |
+| the ladder, from V_REF | 96.6 nA | | power_active in CI |
+| the sequencer's cells | 123.2 nA | | sequencer_power in CI |
+| total | 346.8 nA | 1000 nA | |
+
+Of the sequencer's 123.2 nA, 34.7 nA is leakage, 8.6 nA is the clock input cell at the bench's 20 ns edge (from
+its transistor run), and about 42 nA is the flops' unconditioned clock power that OpenSTA adds on top of the
+state-dependent groups, so the cells' own figure is nearer 81 nA. The blocks on their own, for reference:
+
 | block | tt | fast | source |
 |---|---|---|---|
 | buffer | 85 nA | 137 nA | ota in CI |
 | ladder (from vref) | 98 nA | 144 nA | ladder |
 | bias | 35.5 nA | 58.9 nA | bias in CI |
 | comparators, three at 32 kHz | 37 nA | 84 nA | comparator, three times one |
-| logic_power, en low | 0.065 nA | 0.72 nA | logic_power in CI |
 
-The analog blocks alone take about 255 nA at tt against the 1000 nA of the active row. The sequencer's own current
-is not measured, because the power run with its synthesised cells on transistors stops (R19; three attempts in the
-design notes trace the stops to the kit's flip-flop on its PSP model in ngspice 45), so the active and powered-down
-rows have no figure. The ladder draws 144 nA at fast against the 100 nA planned, because rhigh is 25%
-low at bcs and falls further at 70 C.
+The ladder draws 144 nA at fast against the 100 nA planned, because rhigh is 25% low at bcs and falls further at
+70 C.
+
+Powered down (en low throughout, the sequencer's synthesised cells unpowered, the retention latches at code 3 with
+over and valid and every comparator output high), fast, 70 C, CI of 9b494ab:
+
+| block | current |
+|---|---|
+| comparators, outputs high into the unpowered sequencer | 3.02 nA |
+| V_REF, mostly into the sampler's thin-oxide reset switch on the zero tap | 2.44 nA |
+| logic_power | 0.95 nA |
+| sampler | 0.83 nA |
+| bias | 0.33 nA |
+| buffer | 0.20 nA |
+| port switch | 0.14 nA |
+| total | 7.92 nA, against 50 nA and the plan's 25 nA |
+
+Before the port switches' drivers, the ladder's foot switch and the sampler's phase inverters moved to hv devices,
+the same run drew 40.8 nA, 30.0 nA of it in the port switch's kit buffers (design notes, logic supply and
+sequencer).
 
 ## Blocks
 
@@ -182,6 +215,6 @@ divides it capacitively and compares it against a reference with a 3-level ADC, 
 ## Known limits of this cut
 
 What is not built or not met stands in signoff/pending, which CI prints. In short: the real-number model, the logic
-bench and flow, a planted logic fault, an in-IP zero-current detector that works while the rectifier is open, the
-power figures (the power run with the synthesised sequencer on transistors stops, a fault still to mend), a rerun of
-the crossed corners, and a whole CI within 30 minutes.
+bench and flow, a planted logic fault, an in-IP zero-current detector that works while the rectifier is open, a
+figure for the locked active-current row from one transistor run (the kit's flip-flop stops ngspice 45, so two
+project rows stand in), and a whole CI within 30 minutes.

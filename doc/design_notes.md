@@ -467,6 +467,26 @@ is 1.048 V at slow (0.970 vdd) and 1.272 V at fast (0.964 vdd), against 1.200 V 
   before the first arbiter run, which is the order in which the locked rows name the benches. The entry is back in
   its place. The arbiter's runs, the longest, therefore start last and set the tail of a CI run.
 
+- **The decision command failed on a fresh clone.** `make decision` built only the compiled sequencer, while the
+  configuration simulates the drawn sampler, so a fresh clone stopped with "layout of sampler: there is no file
+  build/layout/sampler.gds" and exit 2. `decision`, `crossings` and `power-decision` now depend on `all`, which
+  builds the drawn core, its margin copy and both views of the sequencer. tests/test_decision_build.py copies the
+  tracked files to an empty folder, runs `make decision` there with the sign-off command replaced by a no-op, and
+  fails when a file that scripts/decision_inputs.py lists for the arbiter bench is missing; a planted patch that
+  drops `all` from the target is caught. Both README commands were then run in fresh clones with an empty HOME.
+  `make decision` on commit 6297d0f printed its build steps and `arbiter tt amplitude=0.87 start_offset=3.052e-05:
+  ... vs_out_v=0.31654, gate_max_v=2.0534, ... latency_cycles=1.5533, code=2, code_error=0, over_flag=0,
+  electrode_min_v=-0.035197, ... stress_max_v=2.1532`, then every arbiter row met at that point, in 4 min 52 s
+  (4 min 48 s of CPU). `bash .ci/run` on commit 9b494ab printed 83 passed unit tests, 59 passed RTL checks,
+  `SIGNOFF OPEN bukvos` with every miss on signoff/pending, `SIGNOFF PASS sampler` and the pending list, and exited
+  0 after 34 minutes.
+- **signoff run wanted a schematic of the margin copy.** The first whole CI with the bootstrap rows (commit d897473)
+  ended SIGNOFF FAIL on one item, "bootstrap_margin: schematic of sampler_margin: there is no file
+  spice/sampler_margin.sp", although `signoff sim` had run the same bench at every corner. A small configuration
+  with that row alone gave the same error in `signoff run`, which holds a cell without a layout to its schematic
+  as well. The [[cell]] entry names the generated copy as its own schematic, and the same configuration then
+  passed.
+
 ## Whole-circuit runs
 
 These come from arbiter runs at tt with 0.87 V unless a note says otherwise (schematic, sequencer RTL under
