@@ -307,7 +307,8 @@ the entry says otherwise.
      - The start no longer has a race (R24). At turn-off Mpgate_hold pulls pgate to vdd as sample_late falls, so
        Mtop_gate is off within 10 ns at the skewed corner and the gate falls to 0 V. The crossings configuration has
        the skewed case sf_cold_low.
-     - ``make crossings``, bootstrap bench at sf_cold_low (doc/crossings.md).
+     - ``make crossings``, bootstrap bench at sf_cold_low: 0.9216 to 0.9224 of vdd over 30 samples, and at least
+       0.911 at every other crossing (doc/crossings.md).
    * - R31
      - The race failed only in the extraction (1 fF estimated, 6.2 fF drawn), so a schematic with 20 fF added but
        without the extraction's loads could pass where the part fails.
