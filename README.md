@@ -121,7 +121,8 @@ repository's root:
 
 `make decision` prints the build steps, then one line of the run's figures (`valid_time`, `code`, `code_error`,
 `latency_cycles`, the held V_S on vs_out as `vs_out_v`, `gate_max_v`, `stress_max_v`, `electrode_min_v`) and the
-arbiter rows that they meet, in about 4.5 minutes on one core (9 at 1.30 V, which runs at reltol 1e-4). At 0.870 V
+arbiter rows that they meet, in about 5 minutes on one core (4 min 52 s in a fresh clone of commit 6297d0f; 9 at
+1.30 V, which runs at reltol 1e-4). At 0.870 V
 it prints code 2, a latency of 1.553 periods and vs_out_v near 0.317 V. `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the typical, slow and

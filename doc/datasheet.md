@@ -147,8 +147,10 @@ Active, one decision at 0.870 V at tt (CI of 9b494ab):
 | the sequencer's cells | 123.2 nA | | sequencer_power in CI |
 | total | 346.8 nA | 1000 nA | |
 
-Of the sequencer's 123.2 nA, 34.7 nA is leakage, 8.6 nA is the clock input cell at the bench's 20 ns edge (from
-its transistor run), and about 42 nA is the flops' unconditioned clock power that OpenSTA adds on top of the
+Of the sequencer's 123.2 nA, 34.7 nA is leakage and 8.6 nA is the clock input cell. The bench's 20 ns clock edge
+(a 12 ns slew from 20% to 80%) lies beyond the kit Liberty's largest input slew of 2.5 ns, so that cell's current
+comes from a transistor run of the cell with the clock net's 0.153 pF on its output, against 8.1 nA that OpenSTA
+extrapolates. About 42 nA is the flops' unconditioned clock power that OpenSTA adds on top of the
 state-dependent groups, so the cells' own figure is nearer 81 nA. The blocks on their own, for reference:
 
 | block | tt | fast | source |
