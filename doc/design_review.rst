@@ -209,7 +209,7 @@ the entry says otherwise.
      - The ladder draws 144 nA at fast against 100 nA planned, and the comparator offset budget is not measured over
        samples.
      - Minor
-     - The datasheet gives the threshold budget from the CI of a856602 (systematic error at each corner, and the
+     - The datasheet gives the threshold budget from the CI of 9b494ab (systematic error at each corner, and the
        spread of the samples against the buffer's and comparator's own offsets) and the current budget block by
        block, with the ladder's 144 nA at fast.
      - ``thresholds`` rows; datasheet, threshold and current budgets, each naming its run.

@@ -120,21 +120,23 @@ than the schematic's with its 10 fF estimate on vs (-0.447% at tt, design notes,
 ## Threshold budget
 
 Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). Every column comes from the
-CI of commit a856602, whose thresholds bench runs at chgtol 1e-16; the sigma is read from the 30 run logs.
+CI of commit 9b494ab, whose thresholds bench runs at chgtol 1e-16; the sigma is read from the 30 run logs.
 
 | threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | sigma | limit |
 |---|---|---|---|---|---|---|---|
-| low | 0.533 V | +0.36% | +0.27% | +0.36% | -1.69 to 2.24% | 0.66% | ±8% |
-| mid | 0.753 V | +0.56% | +0.55% | +0.63% | -1.24 to 2.26% | 0.58% | ±8% |
-| high | 1.065 V | +0.34% | +0.35% | +0.32% | -0.83 to 1.47% | 0.38% | ±8% |
+| low | 0.533 V | +0.36% | +0.27% | +0.46% | -2.30 to 2.87% | 0.86% | ±8% |
+| mid | 0.753 V | +0.54% | +0.52% | +0.64% | -1.05 to 2.14% | 0.53% | ±8% |
+| high | 1.065 V | +0.32% | +0.33% | +0.30% | -0.73 to 1.47% | 0.37% | ±8% |
 
 The systematic error at every corner is under +0.7%, against about +5.5% at fast before vs was reset to the zero
-tap. It comes mostly from the slope, -0.30 to -0.34% on the extracted core, which makes V_S read low and every trip
+tap. It comes mostly from the slope, -0.30 to -0.35% on the extracted core, which makes V_S read low and every trip
 point high by that much, and from the tap rounding and the held V_S's small offset below the zero tap (0.2 to 0.3 mV
-on the transfer bench). Mismatch sets the spread: 3 sigma is 2.0% of 2·V_OC at the low threshold, where 1% is
-1.33 mV at V_S, so the sigma there is about 0.9 mV at V_S. That is the buffer's offset (0.66 mV sigma in a deck
-outside the project) and a comparator's (0.68 mV, 10 samples, before the output latch change) together, with the
-ladder's 0.11 mV. The worst mean ± 3 sigma, 2.26% at the mid threshold, leaves 5.7% of the 8%.
+on the transfer bench). Mismatch sets the spread: 3 sigma is 2.6% of 2·V_OC at the low threshold, where 1% is
+1.33 mV at V_S, so the sigma there is about 1.1 mV at V_S. The buffer's offset (0.66 mV sigma in a deck outside the
+project) and a comparator's (0.68 mV, 10 samples, before the output latch change), with the ladder's 0.11 mV, predict
+0.95 mV, and a sigma taken from 30 samples is itself uncertain by about 13%. The earlier CI of a856602, whose
+mismatch draws fell on the devices in another order, gave 0.66% at the low threshold. The worst mean ± 3 sigma,
+2.87% at the low threshold, leaves 5.1% of the 8%.
 
 ## Current budget
 
