@@ -279,7 +279,8 @@ the entry says otherwise.
      - Minor
      - Not met. No run that a locked row reads was shortened. The CI of 9b494ab, which adds the bootstrap,
        power_active and sequencer_power benches and a powered-down run that finishes, took 34 minutes on 8 cores
-       (236 CPU-minutes) with ``make crossings`` running at nice 19 beside it.
+       (236 CPU-minutes) with ``make crossings`` running at nice 19 beside it, and that of ccbc03f 35 minutes with
+       nothing else on the machine.
      - ``ci_time`` in signoff/pending.
    * - R28
      - Kit typical Liberty, 46 sg13g2_dfrbpq_1 at 32.768 kHz: about 40 nA of clock and 20 nA of leakage against the

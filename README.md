@@ -92,7 +92,8 @@ starts the switch in RESET at 0.26 and 1.30 V and restarts it with pzp at 1.30 V
 the worst case at every corner.
 
 That CI took 34 minutes on 8 cores and 236 CPU-minutes, with `make crossings` running at nice 19 beside it. The CI
-time stands in signoff/pending.
+of commit ccbc03f, which changed documents only, printed the same figure in every row and took 35 minutes and 247
+CPU-minutes with nothing else on the machine. The CI time stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures at each corner, and doc/design_review.rst maps each
 finding of the reviews to its fix and the run that covers it. The plots are drawn by `scripts/plot_results.py`
