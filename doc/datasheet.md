@@ -27,6 +27,44 @@ If 2·V_OC passes 1.42 V during tracking, comparator 3 (on the overrange tap) tr
 clocks, and the code is 3 with `over` set. A RESET whose exit comes less than 13 clocks after entry is abandoned,
 and both electrodes stay grounded until the next negative half-period.
 
+### Sequence
+
+The state machine moves on the synchronised `ip_pos` once it has held a new level for 3 clocks, so each state
+change below comes 4 to 5 clocks after the crossing that causes it. The sampling instants do not wait for the clock:
+`rst_p`, `mid_rst` and `sample` are gated by the raw `ip_pos`.
+
+| state | entered | drives | leaves |
+|---|---|---|---|
+| IDLE | reset, or 32 clocks after the code | everything off | `start` rises |
+| ARM | `start` | bias, buffer, ladder | `ip_pos` low |
+| RESET | negative half-period | `rect_off`, both electrodes grounded from clock 0, vs reset from clock 5, switch closed from clock 6 | `ip_pos` high, back to ARM if that came within 13 clocks |
+| TRACK | positive half-period | pzp and vs released at the crossing, switch open at the next one; comparator 3 on the overrange tap | `ip_pos` low, or an overrange |
+| SETTLE | hold | comparator 3 back on its 1.065 V tap | 4 clocks |
+| DECIDE | | one strobe of the three comparators | next clock latches vcr, valid and over, drops `rect_off` |
+| SHOW | code latched | bias and buffer on, `vs_out` driven | 32 clocks, or `start` |
+
+One decision started just after an upward crossing, at 0.870 V of 2·V_OC (time in harvester periods of 5 ms, not to
+scale within a state):
+
+```
+time (periods)  0        0.5                 1.0                 1.5   1.55
+I_p             /‾‾‾‾‾‾‾‾\___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+start           _/‾\_________________________________________________________
+state           I|ARM     |RESET              |TRACK              |S|D|SHOW..
+rect_off        __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+rst_p           __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
+gnd_n           __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+mid_rst         ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
+sample          ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+pzp             ______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+vs_out          0.1 V ........................ rises to V_REF/6 + 2·V_OC/4 ......
+valid           _____________________________________________________/‾‾‾‾‾‾‾
+```
+
+pzp and vs are released together at the upward crossing, while the closed switch still holds vh at 0 V, and the
+switch opens exactly at the downward crossing, the peak of pzp. `valid` rises 1.553 periods after `start` in this
+case (arbiter in CI at 0.870 V), the slowest start; a start in the negative half-period saves up to half a period.
+
 ## Ports
 
 | port | direction | range | meaning |

@@ -521,6 +521,17 @@ d_cosim), each started one clock after an upward crossing.
   mV) as at 1e-4. One run alone at tt takes 270 s after a flip and 190 s at 3.0 V at 1e-3, and 480 s for the
   standard 1.30 V run at 1e-4.
 
+- **The supply-ramp run stopped at reltol 1e-3, and its operating point failed at fast.** benches/power_sequence.sp
+  ramps vdd and V_REF over 100 us with the harvester at 1.30 V already swinging, starts a decision, and drops en in
+  the middle of RESET. At power_active's reltol of 1e-3 it stopped with "Timestep too small" 21 us into the ramp
+  (tt), and a 1 us maximum step at 1e-3 or the configuration's 1e-4 both ran through, the latter in 55 s, so the
+  deck keeps 1e-4. At fast the operating point with vdd at exactly 0 V failed, fell back on a transient one and
+  left pzn at 2.14 V against the rectifier's 2.99 V, which read as an electrode loaded during power-up (ratio 0.717)
+  and a port switch gate at 0.18 V. Neither a .nodeset on the electrodes nor more gmin or source steps helped; a
+  supply that starts at 1 mV converges at every corner, with the electrodes at the rectifier's level (ratio 1.0001)
+  and the gates below 28 mV. This was a bench fault, not a circuit one (`signoff sim signoff/bukvos.toml
+  power_sequence --corner C`, schematic blocks and the extracted sampler).
+
 ## Layout
 
 The sampler core is drawn by layout/sampler.tcl (`make layout`, from the kit's Magic generators) and signed off
