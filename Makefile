@@ -84,11 +84,12 @@ pending:
 clean:
 	rm -rf build
 
-# datasheet plots from the last signoff run at tt (schematic)
+# datasheet plots from the last signoff run at tt
 RUNS := build/signoff/bukvos/spec
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements-plots.txt
-	$(PYTHON) scripts/plot_results.py --transfer $(RUNS)/transfer/tt --arbiter $(RUNS)/arbiter/tt_amplitude_0.87 --out doc
+	$(PYTHON) scripts/plot_results.py --transfer $(RUNS)/transfer/tt --arbiter $(RUNS)/arbiter/tt_amplitude_0.87 \
+	  --thresholds $(RUNS)/thresholds --out doc
 
 # each block's shortest bench once at the crossed corners, outside CI; two runs at a time
 CROSSING_CONFIG := crossings/bukvos_crossings.toml

@@ -1,4 +1,4 @@
-"""Datasheet plots from finished signoff runs: the transfer line and one whole decision."""
+"""Datasheet plots from finished signoff runs: the transfer line, the thresholds over mismatch and one whole decision."""
 
 import argparse
 import sys
@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts import stress, transfer_fit  # noqa: E402
+from scripts import sample_figures, stress, transfer_fit  # noqa: E402
 
 
 def transfer(folder, output):
@@ -31,6 +31,32 @@ def transfer(folder, output):
     bottom.set_xlabel("2·V_OC (V)")
     bottom.grid(alpha=0.3)
     figure.suptitle(f"transfer bench, {folder.name}, sampler extracted (largest deviation {deviation:.4f}% FS)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
+THRESHOLDS = (("low", 0.533), ("mid", 0.753), ("high", 1.065))
+THRESHOLD_LIMIT_PCT = 8.0
+
+
+def thresholds(folder, output):
+    names = [f"{name}_error_pct" for name, _ in THRESHOLDS]
+    samples = sample_figures.read_samples(folder, names)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for position, (name, ideal) in enumerate(THRESHOLDS):
+        values = samples[f"{name}_error_pct"]
+        mean, sigma = sample_figures.mean_sigma(values)
+        axis.plot([position] * len(values), values, "o", alpha=0.5, markersize=4)
+        axis.errorbar(position + 0.2, mean, yerr=3 * sigma, fmt="s", color="black", capsize=4)
+        axis.annotate(f"{mean:+.2f} ± {3 * sigma:.2f}%", (position + 0.25, mean), fontsize=7)
+    axis.axhline(THRESHOLD_LIMIT_PCT, color="red", linewidth=0.8)
+    axis.axhline(-THRESHOLD_LIMIT_PCT, color="red", linewidth=0.8)
+    axis.set_xticks(range(len(THRESHOLDS)), [f"{name}\n{ideal} V" for name, ideal in THRESHOLDS])
+    axis.set_ylabel("threshold error (% of 2·V_OC)")
+    axis.set_xlim(-0.5, len(THRESHOLDS) - 0.2)
+    axis.grid(alpha=0.3)
+    count = len(samples[names[0]])
+    axis.set_title(f"thresholds bench, tt, {count} mismatch samples, mean ± 3 sigma, sampler extracted", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 
@@ -65,10 +91,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--transfer", type=Path, required=True, help="run folder of the transfer bench")
     parser.add_argument("--arbiter", type=Path, required=True, help="run folder of the arbiter bench")
+    parser.add_argument("--thresholds", type=Path, required=True, help="bench folder holding the thresholds samples")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
     transfer(arguments.transfer, arguments.out / "transfer_tt.png")
     decision(arguments.arbiter, arguments.out / "decision_tt.png")
+    thresholds(arguments.thresholds, arguments.out / "thresholds_tt.png")
 
 
 if __name__ == "__main__":
