@@ -88,13 +88,17 @@ the entry says otherwise.
      - A storage-rail level shifter could power up with the reset switch on and short the harvester.
      - Minor
      - Removed with R3.
-     - A power-up run of the whole IP with the harvester swinging is not built yet.
+     - ``power_sequence`` ramps vdd and V_REF over 100 us with the harvester at 1.30 V swinging, whole IP with the
+       sequencer's RTL under d_cosim. Own row ``powerup_electrodes``: the higher electrode stays at the bench
+       rectifier's level (ratio 1.0001 at every corner).
    * - R12
      - With clk gated by en low, IDLE was never entered and rect_off could stay high.
      - Minor
      - en low removes the sequencer's supply and the clamps hold every output low.
-     - ``logic_power`` bench (outputs clamped low while en is low). The whole-IP power bench and the case of en
-       falling in mid-decision do not run yet.
+     - ``logic_power`` bench (outputs clamped low while en is low). ``power_sequence`` drops en in the middle of
+       RESET at 1.30 V: own rows ``en_drop_controls`` (every control below 1.5 uV from 10 us after), ``en_drop_released``
+       (the rectifier reaches its level again), ``en_drop_outputs`` and ``en_drop_current`` (5.3 nA at fast,
+       1.8 ms after en falls), at every corner.
    * - R13
      - vs_out switched off as valid rose.
      - Minor
