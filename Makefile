@@ -8,7 +8,7 @@ CHECKED := $(filter-out $(LOCKED),$(CONFIGS))
 
 .PHONY: all setup decision power-decision test unit signoff pending plots clean layout layout-plot crossings margin
 
-all: cosim synth layout margin
+all: cosim routed layout margin
 
 include mk/logic.mk
 
@@ -53,7 +53,7 @@ AMPLITUDE ?= 0.87
 decision: build/.setup all
 	$(SIGNOFF) sim signoff/bukvos.toml arbiter --corner tt --at amplitude=$(AMPLITUDE) --at start_offset=30.52e-6
 
-# one decision with the synthesised sequencer on the kit's cells, outside CI; ngspice stops within it
+# one decision with the routed sequencer on the kit's cells, outside CI; ngspice stops within it
 power-decision: build/.setup all
 	$(SIGNOFF) sim crossings/power_decision.toml power_decision --corner tt -j 1 --out build/power_decision
 

@@ -1,4 +1,4 @@
-* power: whole IP on transistors with the synthesised sequencer, powered down, worst retained state
+* power: whole IP on transistors with the routed sequencer, powered down, worst retained state
 .include ../spice/bukvos.sp
 .include ../build/sequencer_cells.sp
 .include harvester.sp

@@ -1,4 +1,4 @@
-* power_decision: whole IP on transistors with the synthesised sequencer, 1 ms powered down, then one decision
+* power_decision: whole IP on transistors with the routed sequencer, 1 ms powered down, then one decision
 .include ../spice/bukvos.sp
 .include ../build/sequencer_cells.sp
 .include harvester.sp

@@ -5,7 +5,7 @@
 
 * clock pin and wire load
 * The RTL view has no clock tree. A kit clock buffer here cost four times the CPU time of the idle
-* sequence and changes no figure of the arbiter; the synthesised view keeps its own clock cells.
+* sequence and changes no figure of the arbiter; the routed view keeps its own clock tree.
 XCpin_clk clk vss cparasitic c=5f
 
 * inputs to digital
@@ -27,7 +27,7 @@ Aoutputs [d_rect_off d_rst_p d_gnd_n d_mid_rst d_sample d_bias_en d_strobe_lm d_
 + load_valid_core] sequencer_dac
 .model sequencer_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n
 
-* output buffers, as in the synthesised view
+* output buffers, as flow/port_buffers.tcl sizes them in the routed view
 Xbuffer_rect_off rect_off rect_off_core vdd_logic vss sg13g2_buf_2
 Xbuffer_rst_p rst_p rst_p_core vdd_logic vss sg13g2_buf_4
 Xbuffer_gnd_n gnd_n gnd_n_core vdd_logic vss sg13g2_buf_4

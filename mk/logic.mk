@@ -1,4 +1,4 @@
-# Sequencer RTL tests, cosimulation build and synthesis to kit cells
+# Sequencer RTL tests, cosimulation build, the stock OpenROAD flow and the routed SPICE view
 
 LOGIC_BUILD ?= build
 LOGIC_RTL := rtl/sequencer.sv
@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
 
-.PHONY: rtl-test cosim synth logic-clean
+.PHONY: rtl-test cosim flow routed logic-clean
 
 $(LOGIC_BUILD)/rtl:
 	mkdir -p $@
@@ -38,15 +38,26 @@ $(LOGIC_BUILD)/sequencer.vvp: $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-synth: $(LOGIC_BUILD)/sequencer_cells.sp
+# The flow writes under build/flow whatever LOGIC_BUILD says, and starts afresh on every run.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+FLOW_PRODUCTS := $(addprefix $(FLOW_RESULTS)/,6_final.v 6_final_pg.v 6_final.spef 6_final.sdc)
+flow: $(FLOW_RESULTS)/6_final.odb
 
-$(LOGIC_BUILD)/sequencer_synth.json: $(LOGIC_RTL) scripts/synth.tcl
-	mkdir -p $(LOGIC_BUILD)
-	BUILD=$(LOGIC_BUILD) $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth.tcl
+$(FLOW_RESULTS)/6_final.odb: $(LOGIC_RTL) $(wildcard flow/*) scripts/flow.sh
+	scripts/flow.sh
 
-$(LOGIC_BUILD)/sequencer_cells.sp: $(LOGIC_BUILD)/sequencer_synth.json scripts/netlist_to_spice.py
-	python3 scripts/netlist_to_spice.py $< $@ --cells $(LOGIC_CELL_SPICE)
+$(FLOW_PRODUCTS): $(FLOW_RESULTS)/6_final.odb
+	@test -s $@ || { echo "the flow wrote no $@" >&2; exit 1; }
+
+# the routed netlist on the kit's cell SPICE, for benches/power.sp
+routed: $(LOGIC_BUILD)/sequencer_cells.sp
+
+$(LOGIC_BUILD)/sequencer_cells.sp: $(FLOW_RESULTS)/6_final_pg.v $(LOGIC_RTL) scripts/routed_spice.tcl
+	mkdir -p $(LOGIC_BUILD)/routed_spice
+	NETLIST=$< RTL=$(LOGIC_RTL) CELLS=$(LOGIC_CELL_SPICE) OUTPUT=$(LOGIC_BUILD)/routed_spice/sequencer_cells.sp \
+	  $(YOSYS) -q -l $(LOGIC_BUILD)/routed_spice/yosys.log -c scripts/routed_spice.tcl
+	mv $(LOGIC_BUILD)/routed_spice/sequencer_cells.sp $@
 
 logic-clean:
-	rm -rf $(LOGIC_BUILD)/rtl $(LOGIC_BUILD)/sequencer.vvp $(LOGIC_BUILD)/sequencer_synth.* \
-	  $(LOGIC_BUILD)/sequencer_cells.sp $(LOGIC_BUILD)/synth.log
+	rm -rf $(LOGIC_BUILD)/rtl $(LOGIC_BUILD)/sequencer.vvp $(LOGIC_BUILD)/sequencer_cells.sp \
+	  $(LOGIC_BUILD)/routed_spice build/flow

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer current through one decision, from OpenSTA's report_power on the synthesised netlist."""
+"""Sequencer current through one decision, from OpenSTA's report_power on the routed netlist."""
 
 import argparse
 import os
@@ -8,9 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import netlist_to_spice
-
 SUPPLY_V = 1.20
 CLOCK_HZ = 32768.0
 EDGE_NS = 20.0
@@ -18,6 +15,7 @@ EDGE_NS = 20.0
 SLEW_NS = 0.6 * EDGE_NS
 EXPECTED_CODE = 2
 
+FLOW_RESULTS = "build/flow/results/ihp-sg13g2/sequencer/base"
 TESTBENCH = "benches/sequencer_power_tb.sv"
 TCL_SCRIPT = "scripts/sequencer_power.tcl"
 SCOPE = "sequencer_power_tb/dut"
@@ -109,16 +107,14 @@ def parse_netlist_facts(text):
     return registers, loads, net_loads
 
 
-def clock_input_cell(loads, registers):
-    """The one static cell on the clock port, which alone sees the bench's clock edge."""
-    if len(loads) != 1:
-        names = sorted({cell for _, cell, _ in loads})
-        raise PowerError(f"clk drives {len(loads)} cell pins directly ({', '.join(names)}), so each "
-                         "takes the bench's slow edge; a single clock input cell is expected")
-    instance, cell, pin = loads[0]
-    if instance in registers:
-        raise PowerError(f"clk drives the register {instance} directly")
-    return instance, cell, pin
+def clock_input_cells(loads, registers):
+    """The static cells on the clock port, which alone see the bench's clock edge."""
+    if not loads:
+        raise PowerError("nothing loads the clock port")
+    for instance, cell, _ in loads:
+        if instance in registers:
+            raise PowerError(f"clk drives the register {instance} ({cell}) directly, so it takes the bench's slow edge")
+    return loads
 
 
 def liberty_slew_limit(liberty_text):
@@ -140,24 +136,31 @@ def cell_pins(spice_text, cell):
     return match.group(1).split()
 
 
-def clock_cell_deck(header, cell_library, cell, pins, input_pin, load_pf):
-    """Deck of the clock input cell alone on the bench's clock, loaded by the clock net."""
+def clock_cell_deck(header, cell_library, cells):
+    """Deck of the clock input cells alone on the bench's clock, each loaded by its own clock net.
+
+    cells holds (instance, cell, pins, input pin, load in pF) for each cell on the clock port.
+    """
     supplies = {"VDD": "vdd_logic", "VSS": "0"}
-    inputs = [pin for pin in pins if pin not in supplies and pin != input_pin]
-    if len(inputs) != 1:
-        raise PowerError(f"{cell} is not a one-input gate, pins {pins}")
-    nodes = {input_pin: "clk", inputs[0]: "clock_tree", **supplies}
     period = 1.0 / CLOCK_HZ
     edge = EDGE_NS * 1e-9
-    return f"""* clock input cell {cell} on the bench's 32.768 kHz clock with {EDGE_NS:g} ns edges
+    lines = []
+    for index, (instance, cell, pins, input_pin, load_pf) in enumerate(cells):
+        inputs = [pin for pin in pins if pin not in supplies and pin != input_pin]
+        if len(inputs) != 1:
+            raise PowerError(f"{instance} ({cell}) is not a one-input gate, pins {pins}")
+        nodes = {input_pin: "clk", inputs[0]: f"clock_tree{index}", **supplies}
+        lines.append(f"Xcell{index} {' '.join(nodes[pin] for pin in pins)} {cell}")
+        lines.append(f"Cclock_tree{index} clock_tree{index} 0 {load_pf:.6g}p")
+    cell_lines = "\n".join(lines)
+    return f"""* clock input cells on the bench's 32.768 kHz clock with {EDGE_NS:g} ns edges
 .include {header}
 .include {cell_library}
 Vlogic vdd_logic 0 {{vdd}}
 Vclock clock_source 0 PULSE(0 {{vdd}} 10u {edge:.6e} {edge:.6e} {0.5 * period - edge:.6e} {period:.6e})
 Rclock clock_source clk 1k
-Xcell {' '.join(nodes[pin] for pin in pins)} {cell}
-* the clock net's pin capacitance from the Liberty
-Cclock_tree clock_tree 0 {load_pf:.6g}p
+* each cell loaded by its clock net, wire and pins, from the routed parasitics and the Liberty
+{cell_lines}
 .control
 set num_threads=1
 tran 10n {10e-6 + 5.5 * period:.6e} 0 1u
@@ -177,7 +180,7 @@ def parse_ngspice_figure(log, name):
 
 
 def active_current_na(total_w, cell_sta_w, cell_spice_a):
-    """Total power over 1.20 V, with the clock input cell's transistor current in place of OpenSTA's figure."""
+    """Total power over 1.20 V, with the clock input cells' transistor current in place of OpenSTA's figure."""
     return ((total_w - cell_sta_w) / SUPPLY_V + cell_spice_a) * 1e9
 
 
@@ -198,7 +201,7 @@ def run(command, cwd, log_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default="build/sequencer_synth.v")
+    parser.add_argument("--flow", default=FLOW_RESULTS, help="the flow's results: 6_final.v, .sdc and .spef")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/sequencer_power"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     arguments = parser.parse_args(argv)
@@ -208,12 +211,13 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
     liberty = kit / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    netlist = (root / arguments.netlist).resolve()
+    flow = (root / arguments.flow).resolve()
+    netlist, constraints, parasitics = (flow / f"6_final.{suffix}" for suffix in ("v", "sdc", "spef"))
 
     try:
         if not arguments.header:
             raise PowerError("no SPICE header: run through signoff or give --header")
-        for path in (netlist, liberty):
+        for path in (netlist, constraints, parasitics, liberty):
             if not path.is_file():
                 raise PowerError(f"missing {path}")
 
@@ -230,10 +234,8 @@ def main(argv=None):
         # power analysis
         environment = dict(os.environ, TECH_LEF=str(kit / "lef/sg13g2_tech.lef"),
                            CELL_LEF=str(kit / "lef/sg13g2_stdcell.lef"), LIBERTY=str(liberty),
-                           NETLIST=str(netlist), VCD=str(work / VCD_NAME), SCOPE=SCOPE, EDGE_NS=f"{SLEW_NS:g}",
-                           OUTPUT_BUFFERS=" ".join(f"{port} {cell}" for port, cell
-                                                   in netlist_to_spice.OUTPUT_BUFFERS.items()),
-                           DEFAULT_BUFFER=netlist_to_spice.DEFAULT_BUFFER)
+                           NETLIST=str(netlist), SDC=str(constraints), SPEF=str(parasitics),
+                           VCD=str(work / VCD_NAME), SCOPE=SCOPE, EDGE_NS=f"{SLEW_NS:g}")
         result = subprocess.run(["openroad", "-no_init", "-exit", str(root / TCL_SCRIPT)], cwd=work, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         (work / "openroad.log").write_text(result.stdout)
@@ -252,29 +254,35 @@ def main(argv=None):
         print(f"unannotated_pins = {len(unannotated)}")
         print(f"sta_total_na = {total_w / SUPPLY_V * 1e9:.3f}")
         print(f"leakage_na = {groups['Total'][2] / SUPPLY_V * 1e9:.3f}")
-        instance, cell, pin = clock_input_cell(loads, registers)
-        cell_sta_w = parse_instance_power(section(report, f"cell_power {instance}"), instance)
-        if instance not in net_loads:
-            raise PowerError(f"no clock net load for {instance}")
+        clock_cells = clock_input_cells(loads, registers)
+        cell_sta_w = 0.0
+        for instance, _, _ in clock_cells:
+            cell_sta_w += parse_instance_power(section(report, f"cell_power {instance}"), instance)
+            if instance not in net_loads:
+                raise PowerError(f"no clock net load for {instance}")
 
         # The bench's edge lies beyond the Liberty's slew tables, where OpenSTA extrapolates, so the
-        # clock input cell's own power comes from a transistor run of that cell.
+        # clock input cells' own power comes from a transistor run of those cells.
         slew_limit = liberty_slew_limit(liberty.read_text())
         cell_library = kit / "spice/sg13g2_stdcell.spice"
-        deck = clock_cell_deck(arguments.header, cell_library, cell, cell_pins(cell_library.read_text(), cell),
-                               pin, net_loads[instance])
+        spice_text = cell_library.read_text()
+        deck = clock_cell_deck(arguments.header, cell_library,
+                               [(instance, cell, cell_pins(spice_text, cell), pin, net_loads[instance])
+                                for instance, cell, pin in clock_cells])
         (work / "clock_cell.sp").write_text(deck)
         spice_log = run(["ngspice", "-b", "clock_cell.sp"], work, work / "clock_cell.log")
         cell_spice_a = parse_ngspice_figure(spice_log, "clock_cell_a")
         if cell_spice_a <= 0:
-            raise PowerError(f"the clock input cell drew {cell_spice_a:.3e} A")
+            raise PowerError(f"the clock input cells drew {cell_spice_a:.3e} A")
     except (PowerError, OSError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         return 1
 
+    names = ", ".join(f"{instance} ({cell})" for instance, cell, _ in clock_cells)
     if SLEW_NS > slew_limit:
         print(f"note: the {EDGE_NS:g} ns clock edge, a {SLEW_NS:g} ns slew, lies beyond the Liberty's slew "
-              f"tables (last index {slew_limit:g} ns); {instance} ({cell}) is taken from its transistor run")
+              f"tables (last index {slew_limit:g} ns); {names} are taken from their transistor run")
+    print(f"clock_input_cells = {len(clock_cells)}")
     print(f"clock_cell_sta_na = {cell_sta_w / SUPPLY_V * 1e9:.3f}")
     print(f"clock_cell_spice_na = {cell_spice_a * 1e9:.3f}")
     print(f"active_na = {active_current_na(total_w, cell_sta_w, cell_spice_a):.3f}")

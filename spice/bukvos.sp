@@ -1,7 +1,7 @@
 * bukvos: open-circuit-voltage sampler and MPPT arbiter, top level
 * The sequencer_core subcircuit is not defined here. A bench includes either
 * benches/sequencer_rtl.sp (RTL under d_cosim behind kit cells) or the
-* synthesised build/sequencer_cells.sp.
+* routed build/sequencer_cells.sp.
 .subckt bukvos vdd vss pzp pzn vref vs_out clk rst_n en start ip_pos rect_off vcr0 vcr1 valid over
 
 * supply switching, clamps and retention

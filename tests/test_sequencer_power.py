@@ -17,16 +17,18 @@ def analyse(text, clock_cell_a):
     _, unannotated = sequencer_power.parse_annotation(sequencer_power.section(text, "annotation"))
     sequencer_power.check_annotation(unannotated, registers)
     groups = sequencer_power.parse_power_report(sequencer_power.section(text, "power"))
-    instance, _, _ = sequencer_power.clock_input_cell(loads, registers)
-    cell_w = sequencer_power.parse_instance_power(sequencer_power.section(text, f"cell_power {instance}"), instance)
-    return sequencer_power.active_current_na(groups["Total"][3], cell_w, clock_cell_a), net_loads[instance]
+    cells = sequencer_power.clock_input_cells(loads, registers)
+    cell_w = sum(sequencer_power.parse_instance_power(sequencer_power.section(text, f"cell_power {instance}"),
+                                                      instance) for instance, _, _ in cells)
+    return (sequencer_power.active_current_na(groups["Total"][3], cell_w, clock_cell_a),
+            [net_loads[instance] for instance, _, _ in cells])
 
 
 def test_known_answer():
     # Total 147.2852 nW and the buffer's 9.742676 nW over 1.20 V, with 8.616452 nA for the buffer on transistors
     figure, load_pf = analyse(log("openroad"), 8.616452e-9)
     assert figure == pytest.approx(122.73767 - 8.11890 + 8.61645, abs=1e-3)
-    assert load_pf == pytest.approx(0.152668)
+    assert load_pf == pytest.approx([0.152668])
 
 
 def test_clock_cell_replaces_its_own_figure():
@@ -45,7 +47,34 @@ def test_total_column_is_read():
 def test_registers_and_clock_cell():
     registers, loads, _ = sequencer_power.parse_netlist_facts(log("openroad"))
     assert len(registers) == 46
-    assert sequencer_power.clock_input_cell(loads, registers) == ("_282_", "sg13g2_buf_1", "A")
+    assert sequencer_power.clock_input_cells(loads, registers) == [("_282_", "sg13g2_buf_1", "A")]
+
+
+def two_clock_cells(first_w, second_w):
+    """The known log with a second buffer on the clock port, as the routed tree has it."""
+    text = log("openroad")
+    second = f"""begin cell_power _290b_
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 0.000000e+00 {second_w:.6e} 0.000000e+00 {second_w:.6e} _290b_
+end cell_power
+"""
+    text = text.replace("clock_net_load_pf _282_ 0.1526680000000001",
+                        "clock_net_load_pf _282_ 0.1526680000000001\n"
+                        "clock_load _290b_ sg13g2_buf_2 A\nclock_net_load_pf _290b_ 0.0031")
+    text = text.replace("9.742676e-09 _282_", f"{first_w:.6e} _282_").replace(
+        "2.428315e-09 7.204044e-09 1.103172e-10", f"0.000000e+00 {first_w:.6e} 0.000000e+00")
+    return text + second
+
+
+def test_every_clock_input_cell_is_replaced():
+    # Total 147.2852 nW less 6 and 1.2 nW for the two cells, over 1.20 V, plus 10 nA on transistors
+    figure, loads = analyse(two_clock_cells(6.0e-9, 1.2e-9), 10e-9)
+    assert figure == pytest.approx((147.2852 - 6.0 - 1.2) / 1.20 + 10.0, abs=1e-3)
+    assert loads == pytest.approx([0.152668, 0.0031])
+    swapped, _ = analyse(two_clock_cells(1.2e-9, 6.0e-9), 10e-9)
+    assert swapped == pytest.approx(figure, abs=1e-3)
 
 
 def test_garbled_report_fails():
@@ -84,7 +113,7 @@ def test_unannotated_gate_pin_passes():
 
 
 def test_clock_on_the_flops_fails():
-    with pytest.raises(sequencer_power.PowerError, match="single clock input cell"):
+    with pytest.raises(sequencer_power.PowerError, match="drives the register _283_"):
         analyse(log("clock_direct"), 8.6e-9)
 
 
@@ -123,10 +152,18 @@ def test_liberty_slew_limit():
 
 
 def test_clock_cell_deck_pins():
-    deck = sequencer_power.clock_cell_deck("header.spice", "cells.spice", "sg13g2_buf_1",
-                                           ["X", "A", "VDD", "VSS"], "A", 0.152668)
-    assert "Xcell clock_tree clk vdd_logic 0 sg13g2_buf_1" in deck
-    assert "Cclock_tree clock_tree 0 0.152668p" in deck
+    deck = sequencer_power.clock_cell_deck("header.spice", "cells.spice", [
+        ("clkbuf_0_clk", "sg13g2_buf_1", ["X", "A", "VDD", "VSS"], "A", 0.152668),
+        ("clkbuf_regs_0_clk", "sg13g2_inv_1", ["Y", "A", "VDD", "VSS"], "A", 0.0031)])
+    assert "Xcell0 clock_tree0 clk vdd_logic 0 sg13g2_buf_1" in deck
+    assert "Cclock_tree0 clock_tree0 0 0.152668p" in deck
+    assert "Xcell1 clock_tree1 clk vdd_logic 0 sg13g2_inv_1" in deck
+    assert "Cclock_tree1 clock_tree1 0 0.0031p" in deck
     with pytest.raises(sequencer_power.PowerError):
-        sequencer_power.clock_cell_deck("header.spice", "cells.spice", "sg13g2_nand2_1",
-                                        ["Y", "A", "B", "VDD", "VSS"], "A", 0.1)
+        sequencer_power.clock_cell_deck("header.spice", "cells.spice", [
+            ("_251_", "sg13g2_nand2_1", ["Y", "A", "B", "VDD", "VSS"], "A", 0.1)])
+
+
+def test_nothing_on_the_clock_fails():
+    with pytest.raises(sequencer_power.PowerError, match="nothing loads"):
+        sequencer_power.clock_input_cells([], {"_283_"})

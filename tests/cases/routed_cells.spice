@@ -1,4 +1,4 @@
-* Pin order of the kit cells used by the converter tests
+* Pin order of the kit cells used by the routed SPICE tests
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
@@ -9,5 +9,5 @@
 .ends
 .subckt sg13g2_tiehi L_HI VDD VSS
 .ends
-.subckt sg13g2_tielo L_LO VDD VSS
+.subckt sg13g2_fill_2 VDD VSS
 .ends
