@@ -63,7 +63,8 @@ with their reasons.
 | logic_power current with en low (project row) | 15 nA | 0.065 nA | 0.0076 nA | 0.72 nA | schematic | met |
 | code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | schematic | met |
 | model against transistors | 1% | | | | | pending: model not built |
-| logic bench, flow slack and violations | 0 | | | | | pending: not built |
+| logic bench | 0 | | | | | pending: not built |
+| stock flow on the sequencer: setup and hold slack at slow and fast with a 5% derate, route and antenna violations | 0 ns, 0 ns, 0 | | | | routed | not in that CI, met in the single runs below |
 
 Over the 30 samples at tt the thresholds' sigma is 0.86, 0.53 and 0.37% (low, mid, high), read from that CI's run
 logs (sampler extracted), and every search trial of every run reached its strobe with the output latch agreeing
@@ -73,13 +74,30 @@ The kit's flip-flop (sg13g2_dfrbpq_1 on psp103.osdi) does not run through a deci
 current comes in two parts whose limits add up to the specification's 1000 nA. `power_active` runs one whole
 decision at 0.870 V with the sequencer's RTL under d_cosim behind its kit output cells and takes vdd's and V_REF's
 current from start to valid (127.0 nA from vdd, 96.6 nA from V_REF). `sequencer_power` simulates the same decision
-in Icarus on the synthesised netlist, reads its VCD into OpenSTA's report_power with the kit's typical Liberty, and
-takes the clock input cell's current at the bench's 20 ns edge from a transistor run of that cell. OpenSTA counts
-the flops' unconditioned clock power on top of the state-dependent groups, so that figure is about 42 nA high
-(design notes, logic supply and sequencer). The powered-down run holds the whole IP with the synthesised sequencer
-on transistors and en low throughout, so no kit flop is ever powered, and starts the retention and comparator
+in Icarus on the sequencer's netlist, reads its VCD into OpenSTA's report_power with the kit's typical Liberty, and
+takes the current of the cells on the clock port at the bench's 20 ns edge from a transistor run of those cells.
+OpenSTA counts the flops' unconditioned clock power on top of the state-dependent groups, so that figure is about
+42 nA high (design notes, logic supply and sequencer). The powered-down run holds the whole IP with the sequencer's
+cells on transistors and en low throughout, so no kit flop is ever powered, and starts the retention and comparator
 latches at code 3 with over and valid set. At fast the 7.92 nA splits as V_REF 2.44, comparators 3.02, logic_power
 0.95, sampler 0.83, bias 0.33, buffer 0.20 and port switch 0.14 nA.
+
+The CI above ran on the synthesised netlist. The sequencer now goes through the kit's stock OpenROAD flow (`make
+flow`), and both power benches read its routed netlist. Single runs of the three benches that this changes
+(`signoff sim ... -j 1`, not a CI) gave:
+
+| bench | figure | synthesised netlist (CI of 9b494ab) | routed netlist |
+|---|---|---|---|
+| flow | worst setup slack, slow and fast, 5% derate | | 9154.7 ns (slow) |
+| flow | worst hold slack, slow and fast, 5% derate | | 0.132 ns (fast) |
+| flow | route and antenna violations | | 0 |
+| sequencer_power | active current of the sequencer's cells | 123.2 nA | 137.4 nA |
+| power | powered-down current at fast | 7.92 nA | 6.56 nA |
+
+The sequencer's current rose with its clock tree (20.6 nA against the one clock buffer's 8.4 nA) and port
+buffers. The powered-down current fell because each comparator output now drives one input buffer rather than
+three gates (comparators 1.66 nA against 3.02 nA). The design notes (stock flow and the routed sequencer) give the
+details.
 
 Every arbiter run gives the right code. The arbiter bench clock is a PULSE source with real 20 ns edges, so ngspice
 meets each edge at a breakpoint (doc/design_notes.md, whole-circuit runs). An arbiter run ends one clock after valid
@@ -112,12 +130,13 @@ The drawn sampler core (layout/sampler.tcl, picture by `make layout-plot`):
 
 ## Running it
 
-On a fresh machine of this project's kind (the kits, ngspice, Icarus, Yosys and `signoff` installed), from the
-repository's root:
+On a fresh machine of this project's kind (the kits, ngspice, Icarus, Yosys, OpenROAD with its flow scripts in
+$FLOW_HOME and `signoff` installed), from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make decision` | builds the drawn sampler and the compiled and synthesised sequencer, then runs one whole decision of the IP on transistors at the typical corner: 2·V_OC = 0.870 V (`AMPLITUDE=` sets another), start one clock after an upward crossing |
+| `make flow` | runs the kit's stock OpenROAD flow on the sequencer into build/flow, in about 90 s on one core |
+| `make decision` | builds the drawn sampler, the compiled sequencer and the routed one, then runs one whole decision of the IP on transistors at the typical corner: 2·V_OC = 0.870 V (`AMPLITUDE=` sets another), start one clock after an upward crossing |
 | `bash .ci/run` | installs the Debian and Python packages it needs, builds everything from source, runs the unit tests, the RTL tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make decision` prints the build steps, then one line of the run's figures (`valid_time`, `code`, `code_error`,
@@ -136,8 +155,10 @@ block is transistors or that a figure came from a simulation. Here the corners c
 headers (every deck uses `{vdd}` and no model or temperature of its own), every block in spice/ is made of the
 kit's devices and standard cells at transistor level, and every figure is printed by ngspice or by a post script
 that reads that run's ngspice output. The one exception is `sequencer_power`, a command with no corner, whose figure
-is OpenSTA's report_power on the kit's typical Liberty plus one ngspice run of the clock input cell, both made
-inside that command from an Icarus simulation that it also runs.
+is OpenSTA's report_power on the kit's typical Liberty plus one ngspice run of the clock input cells, both made
+inside that command from an Icarus simulation that it also runs. The other is `flow`, also a command with no
+corner, whose slacks are OpenSTA's on the routed sequencer at the kit's slow and fast Liberty with a 5% derate, and
+whose violations are counted from the flow's own route and antenna reports.
 
 ## Repository
 
@@ -145,8 +166,9 @@ inside that command from an Icarus simulation that it also runs.
 |---|---|
 | spice/ | one block a file: sampler, port_switch, ota, bias, ladder, comparator, logic_power, and the top level bukvos |
 | rtl/ | the sequencer |
+| flow/ | the sequencer's configuration, constraints, power grid and hooks for the stock OpenROAD flow |
 | benches/ | ngspice decks, the bench harvester and rectifier, the sequencer's d_cosim wrapper, and the Icarus bench of the sequencer's power run |
-| scripts/ | the best-fit line, the stress scan, synthesis and netlist conversion, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
+| scripts/ | the best-fit line, the stress scan, the flow script and its slack and violation report, the routed netlist's SPICE view, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
 | tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configuration and the open items |
 | doc/ | datasheet, design review, design notes, plots |

@@ -194,7 +194,7 @@ sequencer).
 | ladder | spice/ladder.sp | 54 rhigh units of 2 by 160 um, zero tap 9, threshold taps 21, 26, 33, overrange tap 41, 2 pF on each tap, hv foot switch, transmission-gate mux for comparator 3 |
 | comparator | spice/comparator.sp | PMOS-input StrongARM behind 200 fF sampled inputs, NAND output latch set through hv inverters |
 | logic_power | spice/logic_power.sp | hv PMOS header, hv clamps on every sequencer output, hv retention latches cleared by rst_n only |
-| sequencer | rtl/sequencer.sv | about 200 kit cells after synthesis, on vdd_logic |
+| sequencer | rtl/sequencer.sv, flow/ | 247 kit cells placed and routed by the stock OpenROAD flow (4131 um² of cells in a 112.5 um square), on vdd_logic |
 
 ## Changes from the 6 V design
 

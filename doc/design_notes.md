@@ -413,6 +413,54 @@ is 1.048 V at slow (0.970 vdd) and 1.272 V at fast (0.964 vdd), against 1.200 V 
   crossings/power_decision.toml). With the hv port switch drivers and foot switch it stopped with "Timestep too small"
   at 25.1 us, 5 us after en rises, trouble node vref, as before.
 
+## Stock flow and the routed sequencer
+
+`make flow` takes rtl/sequencer.sv alone through the kit's stock OpenROAD flow (scripts/flow.sh, flow/config.mk),
+with the slow and fast Liberty as its two corners and the ports at a fifth of the 30517.6 ns period. It places 247
+cells (4131 um² of cells, 40% of a 101 um square core on a 112.5 um die) on vdd_logic in 87 s of wall time and 83 s
+of CPU on one thread. Detailed routing takes about 30 s of that, global routing 11 s and the flow's own bookkeeping
+about 30 s. The routed netlist now feeds both power benches, and nothing reads Yosys's own synthesis any more, so
+scripts/synth.tcl is retired.
+
+- **The stock grid is on VDD and VSS.** The platform's grid names its nets VDD and VSS, and the sequencer sits on
+  the switched vdd_logic. flow/pdn.tcl is our own grid with Metal1 rails and TopMetal1 straps that carry the
+  block's vdd_logic and vss pins. pdngen stopped with PDN-1032 ("Unable to find core domain") while the voltage
+  domain was called core. It must be called CORE.
+- **get_nets does not take a port.** flow/port_buffers.tcl, which sizes the flow's output buffers as the benches'
+  RTL view has them (sg13g2_buf_2, sg13g2_buf_4 on rst_p and gnd_n), stopped global placement with STA-0100
+  ("unsupported object type Port") on `get_nets -of_objects` of a port. It now looks the net up by the port's name.
+- **The clock tree raised the active current.** With the platform's buffer list the tree was 13 sg13g2_buf_4, and
+  with sg13g2_buf_1 and sg13g2_buf_2 the sequencer drew 143.3 nA against 150 nA. With sg13g2_buf_1 alone
+  (CTS_BUF_LIST) it draws 137.4 nA, against 123.2 nA on the synthesised netlist. The tree's 13 buffers, its two
+  dummy loads and its 284 fF of pins and wire take 20.6 nA of that by the Liberty, where the synthesised netlist's
+  single sg13g2_buf_1 took 8.4 nA. The port buffers and the fanout buffers add 4.4 nA.
+- **Two cells on the clock port.** CTS builds one tree for the 46 flops (clk_regs) and another for the two strobe
+  gates, which it takes as macro sinks, so clk drives two root buffers. scripts/sequencer_power.py expected one cell
+  on the port and stopped. It now runs every cell on the port in one transistor deck at the bench's 20 ns edge,
+  each loaded by its own net's pins and routed wire (6.0 nA, against 5.2 nA extrapolated by OpenSTA).
+- **report_net wants a name.** Given a net object, report_net stopped with STA-0232. It also prints a wire
+  capacitance as "low-high" where the two transitions differ, which broke the sum of the clock net's load. The
+  script passes the net's name and takes the larger value.
+- **write_spice on Liberty black boxes.** Black boxes from the kit's Liberty have no VDD and VSS and list their
+  pins in the Liberty's order, while the cell SPICE has the supplies last (sg13g2_dfrbpq_1 is Q CLK D RESET_B VDD
+  VSS). OpenROAD also writes the module's ports in alphabetical order, and write_spice writes the top module as bare
+  instance lines with no .SUBCKT. scripts/routed_spice.tcl therefore reads black boxes built from the .subckt lines
+  of the kit's cell SPICE and the final netlist with supply pins that the flow writes (6_final_pg.v), wraps it in
+  sequencer_core with the RTL's port order, flattens that, and clears the top attribute. With that, write_spice
+  serves, and scripts/netlist_to_spice.py is retired with its tests.
+- **What the routed view holds.** It keeps the fill cells, which are empty subcircuits in the kit's SPICE. The kit
+  has no tap cells, and the flow placed no antenna diode, but one would come through as its two kit diodes. The
+  view has no wire loads of its own: the powered-down bench never powers the sequencer, so its nets never switch.
+  The decision deck outside CI (benches/power_decision.sp) lost the 1 fF on every net that the old converter added.
+- **Routing at 45% utilisation.** Detailed routing took 48 s and four passes to clear 72 Metal2 spacing and short
+  violations. At 35% it clears in 27 to 33 s.
+- **Output buffers counted twice.** The routed netlist holds its 15 output buffers, and so does the RTL view in
+  power_active, so the sum of ip_active_current and sequencer_active_current counts them twice, 3.0 nA by the
+  Liberty.
+- **Lighter comparator load.** Each comparator output now drives one sg13g2_buf_1 input buffer and its wire instead
+  of three gates. Powered down at fast the comparators draw 1.66 nA, against 3.02 nA on the synthesised netlist,
+  because less thin-oxide gate hangs on each high output.
+
 ## Benches
 
 - **A .meas param evaluated twice.** A deck with `.tran` in the netlist and `run` in `.control` ran the analysis
