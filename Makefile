@@ -8,9 +8,11 @@ CHECKED := $(filter-out $(LOCKED),$(CONFIGS))
 
 .PHONY: all setup decision power-decision test unit signoff pending plots clean layout layout-plot crossings margin
 
-all: cosim synth layout margin
+# The model bench runs at three corners at once and finds the model already built.
+all: cosim synth layout margin model
 
 include mk/logic.mk
+include mk/model.mk
 
 # drawn sampler core from the kit's Magic generators; Magic exits 0 after a script error, so the GDS is checked
 PDK_ROOT ?= /opt/pdk
