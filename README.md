@@ -34,7 +34,8 @@ extraction, below) and every other block as a schematic with estimated wire load
 signoff/sampler.toml` judged the drawn core alone (zero DRC errors, LVS match, slope on the extracted netlist at
 every corner, both planted sampler faults caught, SIGNOFF PASS). Each cell is the worst over the row's runs at that
 corner, read from that run's values.csv and logs under build/signoff/. Rows marked pending stand in signoff/pending
-with their reasons.
+with their reasons. The two model rows come from `signoff sim signoff/bukvos.toml model --corner C -j 1` at each
+corner on commit 15a186b, which no CI run has repeated yet.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
@@ -62,7 +63,8 @@ with their reasons.
 | buffer input gate current (project row) | 0.3 pA | | | 0.013 pA | schematic | met (the shunts' few fA; the hv model has no gate tunnelling) |
 | logic_power current with en low (project row) | 15 nA | 0.065 nA | 0.0076 nA | 0.72 nA | schematic | met |
 | code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | schematic | met |
-| model against transistors | 1% | | | | | pending: model not built |
+| model against transistors, buffered V_S at 0.4 to 1.2 V | 1% | 0.0103% | 0.0150% | 0.0169% | model from block runs (sampler extracted) against transistors | met |
+| slope of the model's held V_S (project row) | ±1.5% | -0.299% | -0.280% | -0.355% | model from block runs | met |
 | logic bench, flow slack and violations | 0 | | | | | pending: not built |
 
 Over the 30 samples at tt the thresholds' sigma is 0.86, 0.53 and 0.37% (low, mid, high), read from that CI's run
@@ -112,12 +114,14 @@ The drawn sampler core (layout/sampler.tcl, picture by `make layout-plot`):
 
 ## Running it
 
-On a fresh machine of this project's kind (the kits, ngspice, Icarus, Yosys and `signoff` installed), from the
-repository's root:
+On a fresh machine of this project's kind (the kits, ngspice, Icarus, Verilator, Yosys and `signoff` installed),
+from the repository's root:
 
 | command | what it does |
 |---|---|
 | `make decision` | builds the drawn sampler and the compiled and synthesised sequencer, then runs one whole decision of the IP on transistors at the typical corner: 2·V_OC = 0.870 V (`AMPLITUDE=` sets another), start one clock after an upward crossing |
+| `make model` | builds the real-number model under Verilator into build/model/ (model/README.md); `all` builds it too |
+| `make energy`, `make model-linearity`, `make model-phases` | the records run on the model with parameters from the model bench at tt (doc/model_records.md) |
 | `bash .ci/run` | installs the Debian and Python packages it needs, builds everything from source, runs the unit tests, the RTL tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make decision` prints the build steps, then one line of the run's figures (`valid_time`, `code`, `code_error`,
@@ -137,7 +141,10 @@ headers (every deck uses `{vdd}` and no model or temperature of its own), every 
 kit's devices and standard cells at transistor level, and every figure is printed by ngspice or by a post script
 that reads that run's ngspice output. The one exception is `sequencer_power`, a command with no corner, whose figure
 is OpenSTA's report_power on the kit's typical Liberty plus one ngspice run of the clock input cell, both made
-inside that command from an Icarus simulation that it also runs.
+inside that command from an Icarus simulation that it also runs. The model bench is a command too: it runs its own
+ngspice decks through signoff's header and netlist for the corner (the sampler extracted), builds the model's
+parameters from them, and prints the model's figures from Verilator runs of that model beside a transistor run in
+the same folder.
 
 ## Repository
 
@@ -145,10 +152,11 @@ inside that command from an Icarus simulation that it also runs.
 |---|---|
 | spice/ | one block a file: sampler, port_switch, ota, bias, ladder, comparator, logic_power, and the top level bukvos |
 | rtl/ | the sequencer |
+| model/ | the real-number model of the IP with the bench harvester, under Verilator |
 | benches/ | ngspice decks, the bench harvester and rectifier, the sequencer's d_cosim wrapper, and the Icarus bench of the sequencer's power run |
-| scripts/ | the best-fit line, the stress scan, synthesis and netlist conversion, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
+| scripts/ | the model bench and the model's records, the best-fit line, the stress scan, synthesis and netlist conversion, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
 | tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configuration and the open items |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, the model's records, plots |
 
 Python packages: numpy and pytest (requirements.txt), matplotlib for plots only (requirements-plots.txt).

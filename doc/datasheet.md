@@ -3,7 +3,7 @@
 Bukvos samples 2·V_OC of a full-bridge-rectified piezoelectric harvester and picks the step-up ratio of the chip's
 switched-capacitor converter. A decision takes at most two excitation periods at 200 Hz and draws on the core rail
 only. The sampler core is drawn (doc/sampler_layout.png) and simulated as its extracted netlist. Every other block
-is simulated as a schematic with estimated wire loads. No figure here comes from the model, which is not built yet.
+is simulated as a schematic with estimated wire loads. Only the section on the model gives figures from the model.
 
 ## Operation
 
@@ -183,6 +183,23 @@ Before the port switches' drivers, the ladder's foot switch and the sampler's ph
 the same run drew 40.8 nA, 30.0 nA of it in the port switch's kit buffers (design notes, logic supply and
 sequencer).
 
+## Model
+
+The real-number model (model/README.md) takes every analog parameter from block runs at the corner and runs the
+RTL sequencer unchanged. The model bench holds its vs_out against a transistor run of the sampler, buffer and load
+(`signoff sim signoff/bukvos.toml model --corner C`, commit 15a186b, sampler extracted).
+
+| parameter | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|
+| model against transistors, largest error of vs_out at 0.4 to 1.2 V | 0.0103% | 0.0150% | 0.0169% | 1% | model bench |
+| slope of the model's held V_S from 1/4, 0.26 to 1.30 V | -0.299% | -0.280% | -0.355% | ±1.5% | model bench, model |
+| energy per decision, share of two periods' harvest at 0.26 / 1.30 V | 102.1 / 80.4% | | | | `make energy`, model at tt |
+| longest decision over 3000 random start phases | 1.634 periods | | | 2 periods | `make model-phases`, model at tt |
+
+The energy share splits into Cp's charge dumped at RESET (28.8%), the harvest missed while the rectifier is open
+(50.7%) and the IP's own supply (22.7% at 0.26 V, 0.9% at 1.30 V). doc/model_records.md gives the definitions and
+the rest of the records.
+
 ## Blocks
 
 | block | file | first cut |
@@ -218,7 +235,7 @@ divides it capacitively and compares it against a reference with a 3-level ADC, 
 
 ## Known limits of this cut
 
-What is not built or not met stands in signoff/pending, which CI prints. In short: the real-number model, the logic
-bench and flow, a planted logic fault, an in-IP zero-current detector that works while the rectifier is open, a
+What is not built or not met stands in signoff/pending, which CI prints. In short: the logic bench and
+flow, a planted logic fault, an in-IP zero-current detector that works while the rectifier is open, a
 figure for the locked active-current row from one transistor run (the kit's flip-flop stops ngspice 45, so two
 project rows stand in), and a whole CI within 30 minutes.

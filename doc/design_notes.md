@@ -521,6 +521,47 @@ d_cosim), each started one clock after an upward crossing.
   mV) as at 1e-4. One run alone at tt takes 270 s after a flip and 190 s at 3.0 V at 1e-3, and 480 s for the
   standard 1.30 V run at 1e-4.
 
+## Model
+
+The model bench (`signoff sim signoff/bukvos.toml model --corner C`) takes the model's parameters from block runs
+at the corner and holds the model's vs_out against a transistor run of the sampler, buffer and load at 0.4 to 1.2 V.
+The attempts, in order:
+
+| attempt | corner | error_pct | slope_error_pct (model) | what changed |
+|---|---|---|---|---|
+| 1 | tt | 0.048 | -0.431 | first run |
+| 2 | tt | 0.0103 | -0.299 | release offset read 19 us after the release; values printed to ten digits in place of echo's six |
+| 3 | tt | 0.0103 | -0.299 | comparator search shortened to 10 trials of 2.5 us |
+| 3 | slow | 16.24 | -28.82 | |
+| 4 | slow | 0.0150 | -0.280 | ladder and comparator decks shunted; a transient operating point fails the bench |
+| 4 | fast | 0.0169 | -0.355 | |
+
+The runs on commit 15a186b repeat the figures of attempts 3 and 4 at every corner.
+
+- **The release offset was read before vs moved.** The first sampler deck took vs at the release instant (100 us)
+  as the start of tracking. vs then falls 0.19 mV within 5 us as the T switch lets go, so the gain, read as the rise
+  of vs over the rise of vh, was 0.24868 at 0.26 V and 0.24921 at 1.30 V, and the model's slope read -0.431% against
+  the transistor transfer's -0.311%. The deck now reads vs 19 us after the release, just before the ramp, and the
+  gain is 0.24933 to 0.24934 at the three levels. The transfer deck's own vs agrees: 0.09979 V 10 us after its
+  release and a gain of 0.24934 to its peak at 1.30 V.
+- **At slow the ladder's operating point fell back to a transient one.** Newton, gmin and source stepping all failed
+  on the rhigh units' internal nodes (singular matrix at xladder.xr21), and ngspice's transient operating point left
+  the taps at 24, 73, 111, 196 and 331 mV. The model's zero tap was therefore 76 mV low and its overrange tap
+  at 0.331 V, so comparator 3 tripped at 1.0 and 1.2 V and the model held V_S early: error 16.2% (the run also
+  printed slope -28.8%). The comparator deck's sixth trial fell back the same way and moved the mid and high trip
+  offsets to -0.129 mV. The ladder deck now sets rshunt = 1e13 and the comparator deck 1e14, as the ladder's and
+  the buffer's own benches do, and scripts/model_bench.py fails on "Transient op started", "Timestep too small" or
+  any error in a deck's log. The slow taps then lie within 0.6 mV of their shares of V_REF, as at tt, and the
+  offsets within 4 uV of zero.
+- **The comparator search took 81 of 107 CPU-seconds.** It used the comparator bench's 13 trials of 10 us. The
+  trip offsets are a few microvolts at every corner, so ten halvings of ±4 mV (8 uV) with the strobe at 1 us and
+  the decision read at 2.5 us are enough, and the bench takes 47 to 56 CPU-seconds a corner.
+
+With the divider drawn with two units of C_B (tests/cases/sampler_divider_two_units.patch, `make layout margin` in
+a scratch copy), the sampler deck reads a gain of 0.3312 at tt and the model's slope error is +14.2%. It is not
++33% because the model's comparator 3 trips on the overrange tap at 1.17 and 1.30 V and holds V_S there, as the
+sequencer would. error_pct reads 7.5% for the same reason at 1.2 V, where the transistor transfer has no sequencer.
+
 ## Layout
 
 The sampler core is drawn by layout/sampler.tcl (`make layout`, from the kit's Magic generators) and signed off
