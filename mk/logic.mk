@@ -7,8 +7,11 @@ LOGIC_CELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_s
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
+VERILATOR ?= verilator
+LOGIC_BENCH_DIR ?= $(LOGIC_BUILD)/logic
+LOGIC_BENCH_SOURCES = $(filter-out %/model_run.sv,$(MODEL_SOURCES)) tests/logic/logic_tb.sv
 
-.PHONY: rtl-test cosim synth logic-clean
+.PHONY: rtl-test cosim synth logic-bench logic-clean
 
 $(LOGIC_BUILD)/rtl:
 	mkdir -p $@
@@ -31,6 +34,16 @@ rtl-test: $(LOGIC_TESTS:%=$(LOGIC_BUILD)/rtl/%.vvp)
 	echo "$$passed passed, $$failed failed"; \
 	test $$failed -eq 0
 
+# Verilator bench around the model, the model's files under the bench's own top
+# ZERODLY: the bench's and the model's delays are computed at run time.
+logic-bench: $(LOGIC_BENCH_DIR)/logic_tb
+
+$(LOGIC_BENCH_DIR)/logic_tb: $(LOGIC_BENCH_SOURCES)
+	mkdir -p $(LOGIC_BENCH_DIR)
+	$(VERILATOR) --binary --timing -Wno-ZERODLY --build-jobs 1 --Mdir $(LOGIC_BENCH_DIR)/obj \
+	  --top-module logic_tb -o ../logic_tb $(LOGIC_BENCH_SOURCES) > $(LOGIC_BENCH_DIR)/verilator.log 2>&1 \
+	  || { tail -30 $(LOGIC_BENCH_DIR)/verilator.log; exit 1; }
+
 # compiled RTL for d_cosim in benches/sequencer_rtl.sp
 cosim: $(LOGIC_BUILD)/sequencer.vvp
 
@@ -48,5 +61,5 @@ $(LOGIC_BUILD)/sequencer_cells.sp: $(LOGIC_BUILD)/sequencer_synth.json scripts/n
 	python3 scripts/netlist_to_spice.py $< $@ --cells $(LOGIC_CELL_SPICE)
 
 logic-clean:
-	rm -rf $(LOGIC_BUILD)/rtl $(LOGIC_BUILD)/sequencer.vvp $(LOGIC_BUILD)/sequencer_synth.* \
+	rm -rf $(LOGIC_BUILD)/rtl $(LOGIC_BENCH_DIR) $(LOGIC_BUILD)/sequencer.vvp $(LOGIC_BUILD)/sequencer_synth.* \
 	  $(LOGIC_BUILD)/sequencer_cells.sp $(LOGIC_BUILD)/synth.log

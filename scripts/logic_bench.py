@@ -8,9 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-MODEL_FILES = "model/files.f"
 SEQUENCER = "rtl/sequencer.sv"
-LOGIC_BENCH = "tests/logic/logic_tb.sv"
 LOGIC_TOP = "logic_tb"
 RESET_BENCH = "tests/rtl/reset_test.sv"
 RESET_TOP = "reset_test"
@@ -81,34 +79,14 @@ def run(command, cwd, log_path):
         raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log_path}")
 
 
-def model_sources(root):
-    """The model's files in compile order, from its file list."""
-    listing = root / MODEL_FILES
-    if not listing.is_file():
-        raise BenchError(f"missing {listing}")
-    sources = []
-    for line in listing.read_text().splitlines():
-        entry = line.split("//")[0].strip()
-        if entry:
-            path = (listing.parent / entry).resolve()
-            if not path.is_file():
-                raise BenchError(f"{MODEL_FILES} names a missing file {entry}")
-            sources.append(str(path))
-    if not sources:
-        raise BenchError(f"{MODEL_FILES} lists no file")
-    return sources
-
-
 def build_logic(root, work):
-    objects = work / "logic_obj"
-    sources = model_sources(root)
-    sequencer = str(root / SEQUENCER)
-    if sequencer not in sources:
-        sources.append(sequencer)
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1", "--Mdir", str(objects),
-         "--top-module", LOGIC_TOP, "-o", LOGIC_TOP, *sources, str(root / LOGIC_BENCH)],
+    """The Verilator bench, built afresh in the run's own folder."""
+    run(["make", "--no-print-directory", "-C", str(root), "logic-bench", f"LOGIC_BENCH_DIR={work}"],
         work, work / "logic_build.log")
-    return objects / LOGIC_TOP
+    binary = work / LOGIC_TOP
+    if not binary.is_file():
+        raise BenchError(f"make logic-bench left no {binary}")
+    return binary
 
 
 def build_reset(root, work):
