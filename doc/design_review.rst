@@ -45,7 +45,9 @@ the entry says otherwise.
      - Serious
      - Comparator 3 is ignored until 20 clocks after bias_en.
      - Own row ``slow_buffer_start_code``: an ``arbiter`` run at slow, 0.435 V, start 10 clocks before an upward
-       crossing. The logic bench case with a slowly starting buffer is not built yet.
+       crossing. That start now aborts RESET, so the row no longer puts TRACK inside the warm-up (design notes,
+       logic bench). The logic bench's slow buffer case starts 14 clocks before a crossing, so TRACK begins 16
+       clocks after bias_en, and holds vs_out at vdd for 19 clocks.
    * - R5
      - Fast corner, 70 C, en low. A 100-cell sequencer leaks 31 to 36 nA at -40 C and more at 70 C, against 50 nA
        for the whole IP.
@@ -78,12 +80,13 @@ the entry says otherwise.
      - Overrange at 10 V: a 1.9 V input plus 1.32 V boost is 3.2 V, not 3.0 V.
      - Minor
      - The plan states 3.2 V for 2·V_OC up to 10 V.
-     - ``device_stress`` at 3.0 V. The logic bench overdrive case is not built yet.
+     - ``device_stress`` at 3.0 V. The logic bench's overrange case at 3.0 V checks code 3, over and the switch
+       opening within 3 clocks of the trip.
    * - R10
      - A one-clock low glitch of ip_pos 0.5 ms into TRACK at 0.870 V gave code 0.
      - Minor
      - State changes need 3 clocks of a stable synchronised ip_pos. The raw gates still set the sampling instants.
-     - Icarus bench ``tests/rtl/sequencer_tb.sv``, glitch case.
+     - Icarus bench ``tests/rtl/sequencer_tb.sv``, glitch case, and the logic bench's glitch case on the model.
    * - R11
      - A storage-rail level shifter could power up with the reset switch on and short the harvester.
      - Minor
@@ -93,8 +96,8 @@ the entry says otherwise.
      - With clk gated by en low, IDLE was never entered and rect_off could stay high.
      - Minor
      - en low removes the sequencer's supply and the clamps hold every output low.
-     - ``logic_power`` bench (outputs clamped low while en is low). The whole-IP power bench and the case of en
-       falling in mid-decision do not run yet.
+     - ``logic_power`` bench (outputs clamped low while en is low), and the logic bench's case of en falling in
+       TRACK on the model. The whole-IP power bench does not run yet.
    * - R13
      - vs_out switched off as valid rose.
      - Minor

@@ -63,7 +63,8 @@ with their reasons.
 | logic_power current with en low (project row) | 15 nA | 0.065 nA | 0.0076 nA | 0.72 nA | schematic | met |
 | code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | schematic | met |
 | model against transistors | 1% | | | | | pending: model not built |
-| logic bench, flow slack and violations | 0 | | | | | pending: not built |
+| logic bench failures (project row logic_bench) | 0 | 0 | | | model at design values, Icarus reset test | met in `signoff sim` at tt, not yet in a CI run |
+| flow slack and violations | 0 | | | | | pending: not built |
 
 Over the 30 samples at tt the thresholds' sigma is 0.86, 0.53 and 0.37% (low, mid, high), read from that CI's run
 logs (sampler extracted), and every search trial of every run reached its strobe with the output latch agreeing
@@ -135,9 +136,11 @@ The configuration is of kind `models`, and signoff does not check there that a c
 block is transistors or that a figure came from a simulation. Here the corners come from signoff's own model
 headers (every deck uses `{vdd}` and no model or temperature of its own), every block in spice/ is made of the
 kit's devices and standard cells at transistor level, and every figure is printed by ngspice or by a post script
-that reads that run's ngspice output. The one exception is `sequencer_power`, a command with no corner, whose figure
+that reads that run's ngspice output. One exception is `sequencer_power`, a command with no corner, whose figure
 is OpenSTA's report_power on the kit's typical Liberty plus one ngspice run of the clock input cell, both made
-inside that command from an Icarus simulation that it also runs.
+inside that command from an Icarus simulation that it also runs. The command `logic`, also with no corner, counts
+the failed cases of the Verilator bench around the model (tests/logic/logic_tb.sv, every block at its design value)
+and of the Icarus reset test, and builds both itself (design notes, logic bench).
 
 ## Repository
 
@@ -147,7 +150,7 @@ inside that command from an Icarus simulation that it also runs.
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the bench harvester and rectifier, the sequencer's d_cosim wrapper, and the Icarus bench of the sequencer's power run |
 | scripts/ | the best-fit line, the stress scan, synthesis and netlist conversion, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
-| tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), test inputs (tests/cases) |
+| tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), the Verilator bench around the model (tests/logic), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configuration and the open items |
 | doc/ | datasheet, design review, design notes, plots |
 

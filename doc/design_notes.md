@@ -413,6 +413,70 @@ is 1.048 V at slow (0.970 vdd) and 1.272 V at fast (0.964 vdd), against 1.200 V 
   crossings/power_decision.toml). With the hv port switch drivers and foot switch it stopped with "Timestep too small"
   at 25.1 us, 5 us after en rises, trouble node vref, as before.
 
+## Logic bench
+
+tests/logic/logic_tb.sv runs the sequencer RTL inside the real-number model (model_top) under Verilator, with
+every block at its design value, since the bench has no process corner. `make logic-bench` builds it, and
+scripts/logic_bench.py builds it afresh in its run folder, runs it and the Icarus reset test, and prints
+`failures`. Each case prints one PASS or FAIL line, and its expected values come from the architecture: the code
+and `over` from the code table, a latency of at most two periods from start to valid, rect_off low after the code
+latch, and vs_out halfway through SHOW, less the zero tap (V_REF/6), within 1.5% and 2 mV of 2·V_OC/4. Without an
+overrange the switch must also open within 1 us of the downward crossing. The whole bench simulates 0.40 s of
+harvester in about half a CPU-second, and the Verilator build takes about 25 CPU-seconds.
+
+| case | stimulus | checked beyond code, latency, rect_off and vs_out |
+|---|---|---|
+| four code bins | 0.435, 0.652, 0.870 and 1.30 V, start one clock after an upward crossing | |
+| start phases | 0.870 V, start at 0.2, 0.4, 0.6 and 0.8 of the period | |
+| aborted RESET | 0.870 V, RESET entered 5.3 clocks before the crossing | rect_off held from RESET to the latch, valid after the next TRACK |
+| glitch | 0.870 V, ip_pos low for one clock 1/8 of a period into TRACK | valid after the downward crossing |
+| slow buffer start | 0.435 V, start 14 clocks before a crossing, vs_out at vdd for 19 clocks after bias_en | no false overrange |
+| start in SHOW | 3.0 V decision, then a start 10 clocks into SHOW at 0.652 V | code 1 with over clear |
+| overrange | 3.0 V | code 3, over set, vs_out between the 1.42 V trip and 3 clocks later |
+| rst_n low in TRACK | 0.652 V after an overrange, rst_n low for 100 us | vcr, valid and over cleared, nothing until the next start |
+| en low in TRACK | 0.652 V after an overrange, en low for 1 ms | vcr 3 and over retained, valid low, outputs clamped, nothing until the next start |
+| ip_pos stops | 0.870 V, I_p stops in RESET | rect_off high for 4096 clocks to within one, then IDLE with valid low |
+
+- **The model's buffer starts at vss.** Until its start delay has passed, the model holds vs_out at 0 V, so a slow
+  buffer could never trip comparator 3 in the model. The transistor buffer's output sits near its rail while its
+  bias comes up (design review R4), so the slow buffer case forces vs_out to vdd from bias_en for 19 clocks, just
+  inside the 20 clocks for which comparator 3 is ignored.
+- **The row slow_buffer_start_code no longer reaches the warm-up.** Its start, 10 clocks before an upward crossing,
+  enters RESET about 6.5 clocks before the crossing, so the sequencer aborts RESET and TRACK begins about 1.6
+  periods after bias_en. The model gives 1.62 periods of latency at that start and 0.64 for a start 3 clocks
+  earlier. The row still checks the code after an aborted RESET at slow, but not the warm-up. The logic bench
+  starts 14 clocks before the crossing, which enters RESET 10.4 clocks before it and begins TRACK 16 clocks after
+  bias_en.
+- **The RTL aborts RESET up to 9 clocks after entry.** Sweeping the start in the model, RESET returns to ARM when
+  ip_pos rises up to 8.7 clocks after entry and is kept from 9.2 clocks on, against "less than 8 clocks" in the
+  sequence table. ABORT_CLOCKS = 13 covers the synchroniser and debounce (about 4 clocks) with a clock to spare. The
+  spare clock costs one period only where it applies, and the latency then stays below 1.64 periods. The abort
+  case sits at 5.3 clocks, well inside both.
+- **A late switch opening hid inside the vs_out tolerance.** The first bench checked vs_out alone. With the sample
+  gate written `ip_pos | armed`, the switch opened about 4 clocks after the downward crossing, which costs 0.6% of
+  2·V_OC, and every case passed. Every decision without an overrange now checks the opening against the crossing.
+- **Interrupted decisions waited for valid.** The first rst_n and en cases ran through the same task as a whole
+  decision and failed with no valid within three periods, which is what those cases expect. They now pulse start
+  and check the outputs at fixed times.
+
+Slips tried by hand on copies of rtl/sequencer.sv, with the failures that each bench counted (`make rtl-test` runs
+reset_test and sequencer_tb, 59 checks). The first row is the planted fault overrange_without_warmup.
+
+| slip | logic bench | make rtl-test |
+|---|---|---|
+| overrange trip without the warm-up | 1 (slow buffer start) | 0 |
+| sample gate `ip_pos \| armed` | 13 | 2 |
+| RESET aborted below a timer of 8 | 1 | 2 |
+| rect_off dropped on an abort | 1 | 2 |
+| over_seen cleared in IDLE only | 1 (start in SHOW) | 0 |
+| watchdog one clock short | 1 | 0 |
+| ip_low_held on one synchronised sample | 1 (glitch) | 1 |
+| debounce of two clocks | 0 | 0 |
+| SETTLE of one clock | 0 | 0 |
+
+Neither bench sees the last two. A two-clock debounce still rejects a one-clock glitch, and the model's buffer and
+comparators settle at once, so a shorter SETTLE changes nothing there.
+
 ## Benches
 
 - **A .meas param evaluated twice.** A deck with `.tran` in the netlist and `run` in `.control` ran the analysis
