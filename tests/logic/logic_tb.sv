@@ -33,14 +33,14 @@ module logic_tb;
   real rst_high_at = 60.0;
   logic start = 1'b0;
 
-  logic clk, ip_pos, valid, over, rect_off, bias_en, sample;
+  logic ip_pos, valid, over, rect_off, bias_en, sample;
   logic [1:0] vcr;
   real vs_out;
 
   model_top u_model (
       .amplitude, .crossing, .stop_at, .glitch_at, .buffer_delay,
       .en_low_at, .en_high_at, .rst_low_at, .rst_high_at, .start,
-      .clk, .ip_pos, .vcr, .valid, .over, .rect_off, .vs_out, .vs(), .vh(), .pzp(), .pzn(),
+      .clk(), .ip_pos, .vcr, .valid, .over, .rect_off, .vs_out, .vs(), .vh(), .pzp(), .pzn(),
       .bias_en, .sample, .harvested(), .missed(), .dumped(), .active_us());
 
   int passed = 0;
@@ -210,7 +210,7 @@ module logic_tb;
     check_code(1, 1'b0, latency);
     check_shown(0.652, 0.652);
     finish_show();
-    report("start in SHOW after an overrange: code 1 at 0.652 V, over clear");
+    report("start in SHOW after an overrange, code 1 at 0.652 V with over clear");
   endtask
 
   task automatic overrange;
@@ -222,7 +222,7 @@ module logic_tb;
     highest_v = 1.5 * (1.0 - $cos(2.0 * PI * (trip_us + 3.0 * CLOCK_US) / PERIOD_US));
     check_shown(OVERRANGE_V, highest_v);
     finish_show();
-    report("overrange at 3.0 V: code 3, over set, switch open within 3 clocks of the trip");
+    report("overrange at 3.0 V, code 3 with over set and the switch open within 3 clocks of the trip");
   endtask
 
   // one clock of ip_pos low an eighth of a period into TRACK
@@ -275,7 +275,7 @@ module logic_tb;
     check_code(0, 1'b0, latency);
     check_shown(0.435, 0.435);
     finish_show();
-    report("slow buffer start at 0.435 V: no false overrange from comparator 3");
+    report("slow buffer start at 0.435 V with no false overrange from comparator 3");
   endtask
 
   // rst_n low in TRACK clears vcr, valid and over, and no decision follows until the next start
@@ -303,7 +303,7 @@ module logic_tb;
 
     decision_after_crossing(3.0, 3, 1'b1, crossing_us);
     finish_show();
-    report("rst_n low in TRACK at 0.652 V: vcr, valid and over cleared, next start decides");
+    report("rst_n low in TRACK at 0.652 V clears vcr, valid and over, and the next start decides");
   endtask
 
   // en low in TRACK switches the sequencer off and keeps vcr, valid and over as they were
@@ -334,7 +334,7 @@ module logic_tb;
 
     decision_after_crossing(0.435, 0, 1'b0, crossing_us);
     finish_show();
-    report("en low in TRACK at 0.652 V: vcr, valid and over retained, next start decides");
+    report("en low in TRACK at 0.652 V keeps vcr, valid and over, and the next start decides");
   endtask
 
   // ip_pos stops low in RESET, and the watchdog ends the decision
@@ -356,7 +356,7 @@ module logic_tb;
     #(100.0 * CLOCK_US);
     expect_that(rect_off === 1'b0 && bias_en === 1'b0 && valid === 1'b0 && valid_rise_us < 0.0,
                 $sformatf("after the watchdog: rect_off %b, bias_en %b, valid %b", rect_off, bias_en, valid));
-    report("ip_pos stops in RESET at 0.870 V: watchdog to IDLE after 4096 clocks");
+    report("ip_pos stops in RESET at 0.870 V, watchdog to IDLE after 4096 clocks");
   endtask
 
   initial begin
