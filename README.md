@@ -65,7 +65,7 @@ corner on commit 15a186b, which no CI run has repeated yet.
 | code retained through en low, cleared by rst_n, reset held (project rows) | 1 | 1 | 1 | 1 | schematic | met |
 | model against transistors, buffered V_S at 0.4 to 1.2 V | 1% | 0.0103% | 0.0150% | 0.0169% | model from block runs (sampler extracted) against transistors | met |
 | slope of the model's held V_S (project row) | ±1.5% | -0.299% | -0.280% | -0.355% | model from block runs | met |
-| logic bench | 0 | | | | | pending: not built |
+| logic bench failures (project row logic_bench) | 0 | 0 | | | model at design values, Icarus reset test | met in `signoff sim` at tt, not yet in a CI run |
 | stock flow on the sequencer: setup and hold slack at slow and fast with a 5% derate, route and antenna violations | 0 ns, 0 ns, 0 | | | | routed | not in that CI, met in the single runs below |
 
 Over the 30 samples at tt the thresholds' sigma is 0.86, 0.53 and 0.37% (low, mid, high), read from that CI's run
@@ -165,7 +165,9 @@ corner, whose slacks are OpenSTA's on the routed sequencer at the kit's slow and
 whose violations are counted from the flow's own route and antenna reports. The model bench is a command too: it runs its own
 ngspice decks through signoff's header and netlist for the corner (the sampler extracted), builds the model's
 parameters from them, and prints the model's figures from Verilator runs of that model beside a transistor run in
-the same folder.
+the same folder. The command `logic`, with no corner, counts the failed cases of the Verilator bench around the
+model (tests/logic/logic_tb.sv, every block at its design value) and of the Icarus reset test, and builds both
+itself (design notes, logic bench).
 
 ## Repository
 
@@ -177,7 +179,7 @@ the same folder.
 | model/ | the real-number model of the IP with the bench harvester, under Verilator |
 | benches/ | ngspice decks, the bench harvester and rectifier, the sequencer's d_cosim wrapper, and the Icarus bench of the sequencer's power run |
 | scripts/ | the model bench and the model's records, the best-fit line, the stress scan, the flow script and its slack and violation report, the routed netlist's SPICE view, the sampler's margin copy, the sequencer's power analysis, the files a bench reads from build/, plots |
-| tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), test inputs (tests/cases) |
+| tests/ | pytest tests of the scripts, Icarus benches of the sequencer (tests/rtl), the Verilator bench around the model (tests/logic), test inputs (tests/cases) |
 | signoff/ | the locked limits, the configuration and the open items |
 | doc/ | datasheet, design review, design notes, the model's records, plots |
 
