@@ -1,11 +1,12 @@
 `timescale 1us/1ps
 
 // Unity-gain buffer: vs_out = offset + gain * vs once it has started, a delay after bias_en rises.
-// While off its output is clamped to vss.
+// During that delay its output sits at start_level, and while off it is clamped to vss.
 module buffer (
     input  real  vs,
     input  logic bias_en,
     input  real  start_delay,
+    input  real  start_level,
     input  logic solved,
     output real  vs_out
 );
@@ -29,7 +30,9 @@ module buffer (
     automatic real delay = (start_delay >= 0.0) ? start_delay : start_us;
     if (!bias_en) on_since = -1.0;
     else if (on_since < 0.0) on_since = now_us;
-    vs_out = (bias_en && now_us - on_since >= delay) ? offset + gain * vs : 0.0;
+    if (!bias_en) vs_out = 0.0;
+    else if (now_us - on_since < delay) vs_out = start_level;
+    else vs_out = offset + gain * vs;
   end
 
 endmodule

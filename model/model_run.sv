@@ -8,7 +8,7 @@ module model_run;
   localparam real PERIOD_US = 5000.0;
   localparam real CLOCK_US = 1e6 / 32768.0;
 
-  real amplitude, crossing, stop_at, glitch_at, buffer_delay;
+  real amplitude, crossing, stop_at, glitch_at, buffer_delay, buffer_start_level;
   real en_low_at, en_high_at, rst_low_at, rst_high_at;
   real first_start, hold_after, spread;
   int decisions, seed;
@@ -20,7 +20,7 @@ module model_run;
   real held_vs, held_vs_out;
 
   model_top u_model (
-      .amplitude, .crossing, .stop_at, .glitch_at, .buffer_delay,
+      .amplitude, .crossing, .stop_at, .glitch_at, .buffer_delay, .buffer_start_level,
       .en_low_at, .en_high_at, .rst_low_at, .rst_high_at, .start,
       .clk(), .ip_pos(), .vcr, .valid, .over, .rect_off(), .vs_out, .vs, .vh(), .pzp(), .pzn(),
       .bias_en(), .sample, .harvested, .missed, .dumped, .active_us);
@@ -50,6 +50,7 @@ module model_run;
     stop_at = -1.0;
     glitch_at = -1.0;
     buffer_delay = -1.0;
+    buffer_start_level = 0.0;
     en_low_at = 0.0;
     en_high_at = 20.0;
     rst_low_at = 0.0;
@@ -68,6 +69,7 @@ module model_run;
     void'($value$plusargs("stop=%f", stop_at));
     void'($value$plusargs("glitch=%f", glitch_at));
     void'($value$plusargs("buffer_delay=%f", buffer_delay));
+    void'($value$plusargs("buffer_start_level=%f", buffer_start_level));
     void'($value$plusargs("en_low=%f", en_low_at));
     void'($value$plusargs("en_high=%f", en_high_at));
     void'($value$plusargs("rst_low=%f", rst_low_at));

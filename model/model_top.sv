@@ -12,6 +12,7 @@ module model_top #(
     input  real  stop_at,
     input  real  glitch_at,
     input  real  buffer_delay,
+    input  real  buffer_start_level,
     input  real  en_low_at,
     input  real  en_high_at,
     input  real  rst_low_at,
@@ -110,7 +111,7 @@ module model_top #(
 
   sampler u_sampler (.pzp, .zero, .sample, .mid_rst, .solved, .vh, .vs);
 
-  buffer u_buffer (.vs, .bias_en, .start_delay(buffer_delay), .solved, .vs_out);
+  buffer u_buffer (.vs, .bias_en, .start_delay(buffer_delay), .start_level(buffer_start_level), .solved, .vs_out);
 
   ladder u_ladder (.enable(bias_en), .select_over, .zero, .low(tap_low), .mid(tap_mid), .high(tap_high));
 

@@ -27,6 +27,7 @@ module logic_tb;
   real stop_at = -1.0;
   real glitch_at = -1.0;
   real buffer_delay = -1.0;
+  real buffer_start_level = 0.0;
   real en_low_at = 0.0;
   real en_high_at = 20.0;
   real rst_low_at = 0.0;
@@ -38,7 +39,7 @@ module logic_tb;
   real vs_out;
 
   model_top u_model (
-      .amplitude, .crossing, .stop_at, .glitch_at, .buffer_delay,
+      .amplitude, .crossing, .stop_at, .glitch_at, .buffer_delay, .buffer_start_level,
       .en_low_at, .en_high_at, .rst_low_at, .rst_high_at, .start,
       .clk(), .ip_pos, .vcr, .valid, .over, .rect_off, .vs_out, .vs(), .vh(), .pzp(), .pzn(),
       .bias_en, .sample, .harvested(), .missed(), .dumped(), .active_us());
@@ -251,24 +252,18 @@ module logic_tb;
     report("one-clock ip_pos glitch in TRACK at 0.870 V");
   endtask
 
-  // The model's buffer rests at vss until it starts, so the bench holds vs_out at vdd for the start
-  // delay, where the transistor buffer's output sits while its bias comes up. The delay is 19 clocks,
-  // just inside the 20 for which comparator 3 is ignored, and the start puts TRACK inside them.
+  // The buffer's output sits at vdd through a 19-clock start, as a transistor buffer can while its
+  // bias comes up. That is just inside the 20 clocks for which comparator 3 is ignored, and the start
+  // puts TRACK inside them.
   task automatic slow_buffer_start;
     real crossing_us, latency;
     amplitude = 0.435;
     buffer_delay = 19.0 * CLOCK_US;
+    buffer_start_level = VDD;
     crossing_us = upward_crossing($realtime + PERIOD_US);
-    fork
-      decide(crossing_us - 14.0 * CLOCK_US, latency);
-      begin
-        @(posedge bias_en);
-        force u_model.vs_out = VDD;
-        #(buffer_delay);
-        release u_model.vs_out;
-      end
-    join
+    decide(crossing_us - 14.0 * CLOCK_US, latency);
     buffer_delay = -1.0;
+    buffer_start_level = 0.0;
     expect_that(bias_rise_us > 0.0 && crossing_us - bias_rise_us < WARMUP_CLOCKS * CLOCK_US - 4.0 * CLOCK_US,
                 $sformatf("upward crossing %.1f clocks after bias_en", clocks(crossing_us - bias_rise_us)));
     expect_that(valid_rise_us < crossing_us + 0.5 * PERIOD_US + 20.0 * CLOCK_US, "RESET was aborted");

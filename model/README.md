@@ -50,6 +50,7 @@ Hooks, set by the bench at time 0 (times in us, negative for never):
 | stop_at | real, us | I_p stops; ip_pos then stays at its last level |
 | glitch_at | real, us | ip_pos inverted for one clock period (30.52 us) from this time |
 | buffer_delay | real, us | buffer start delay after bias_en; negative takes the extracted buffer_start_us |
+| buffer_start_level | real, V | vs_out during the start delay (0 V by default; vdd for a buffer that starts high) |
 | en_low_at, en_high_at | real, us | en low from the first time until the second |
 | rst_low_at, rst_high_at | real, us | rst_n low from the first time until the second |
 | start | logic | a rising edge requests a decision |
@@ -59,7 +60,7 @@ Ports:
 
 | port | direction | type | meaning |
 |---|---|---|---|
-| amplitude, crossing, stop_at, glitch_at, buffer_delay | in | real | hooks above |
+| amplitude, crossing, stop_at, glitch_at, buffer_delay, buffer_start_level | in | real | hooks above |
 | en_low_at, en_high_at, rst_low_at, rst_high_at | in | real | hooks above |
 | start | in | logic | decision request |
 | clk | out | logic | the bench clock that the sequencer runs on |
