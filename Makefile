@@ -59,10 +59,13 @@ decision: build/.setup all
 power-decision: build/.setup all
 	$(SIGNOFF) sim crossings/power_decision.toml power_decision --corner tt -j 1 --out build/power_decision
 
-unit: build/.setup
+unit: build/.setup model
 	$(PYTHON) -m pytest -q tests
 
-test: build/.setup all unit rtl-test signoff pending
+# The unit and RTL tests run beside the sign-off, whose log is printed when it ends.
+test: build/.setup all
+	$(MAKE) --no-print-directory -j 3 --output-sync=target unit rtl-test signoff
+	@$(MAKE) --no-print-directory pending
 
 # The drawn blocks' configurations run on one core each beside the whole IP's, which spreads over the
 # rest, and print their logs after it.
