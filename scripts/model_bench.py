@@ -60,6 +60,26 @@ Vdd vdd 0 {{vdd}}
 """
 
 
+# the sequencer's phases through kit inverters, and the sampler loaded by the buffer and comparators
+SAMPLE_PHASE = """Rsample sample_source sample_in 1k
+Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
+Xsample_b sample sample_b vdd 0 sg13g2_inv_1
+"""
+RESET_PHASE_AND_LOADED_SAMPLER = """Rreset reset_source reset_in 1k
+Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
+Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
+
+Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler
+Xbias vdd nbias pbias vdd 0 bias
+Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
+Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
+Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
+Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
+XCload vbuf 0 cap_cmim w=18.2u l=18.2u
+XCwire vbuf 0 cparasitic c=20f
+"""
+
+
 # The sampler, loaded by its buffer and comparators, on a ramp of pzp from a 100 Ohm source: vs
 # released at vh = 0, a flat top over the switch-off, then pzp falls as after a peak.
 def sampler_deck(header, netlist):
@@ -81,23 +101,8 @@ Rdrive drive pzp 100
 Cpiezo pzp 0 22n
 
 Vsample sample_source 0 PWL(0 0 20u 0 20.01u {{vdd}} {OPEN_US:g}u {{vdd}} {OPEN_US + 0.01:g}u 0)
-Rsample sample_source sample_in 1k
-Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
-Xsample_b sample sample_b vdd 0 sg13g2_inv_1
-Vreset reset_source 0 PWL(0 {{vdd}} {RELEASE_US:g}u {{vdd}} {RELEASE_US + 0.01:g}u 0)
-Rreset reset_source reset_in 1k
-Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
-Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
-
-Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler
-Xbias vdd nbias pbias vdd 0 bias
-Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
-Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
-Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
-Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
-XCload vbuf 0 cap_cmim w=18.2u l=18.2u
-XCwire vbuf 0 cparasitic c=20f
-
+{SAMPLE_PHASE}Vreset reset_source 0 PWL(0 {{vdd}} {RELEASE_US:g}u {{vdd}} {RELEASE_US + 0.01:g}u 0)
+{RESET_PHASE_AND_LOADED_SAMPLER}
 .control
 set num_threads=1
 set numdgt=10
@@ -309,23 +314,8 @@ Ipiezo 0 pzp SIN(0 {{amplitude*3.14159265*frequency*capacitance}} {{frequency}} 
 Cpiezo pzp 0 {{capacitance}}
 
 Vsample sample_source 0 PWL(0 0 {{close}} 0 {{close+10n}} {{vdd}} {{peak}} {{vdd}} {{peak+10n}} 0)
-Rsample sample_source sample_in 1k
-Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
-Xsample_b sample sample_b vdd 0 sg13g2_inv_1
-Vreset reset_source 0 PWL(0 {{vdd}} {{crossing}} {{vdd}} {{crossing+10n}} 0)
-Rreset reset_source reset_in 1k
-Xreset_a reset_b reset_in vdd 0 sg13g2_inv_1
-Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
-
-Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler
-Xbias vdd nbias pbias vdd 0 bias
-Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
-Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
-Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
-Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
-XCload vbuf 0 cap_cmim w=18.2u l=18.2u
-XCwire vbuf 0 cparasitic c=20f
-
+{SAMPLE_PHASE}Vreset reset_source 0 PWL(0 {{vdd}} {{crossing}} {{vdd}} {{crossing+10n}} 0)
+{RESET_PHASE_AND_LOADED_SAMPLER}
 .csparam stop={{peak+{HELD_AFTER_US + 50:g}u}}
 .csparam held={{peak+{HELD_AFTER_US:g}u}}
 
