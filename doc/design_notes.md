@@ -485,16 +485,16 @@ harvester in about half a CPU-second, and the Verilator build takes about 25 CPU
 | en low in TRACK | 0.652 V after an overrange, en low for 1 ms | vcr 3 and over retained, valid low, outputs clamped, nothing until the next start |
 | ip_pos stops | 0.870 V, I_p stops in RESET | rect_off high for 4096 clocks to within one, then IDLE with valid low |
 
-- **The model's buffer starts at vss.** Until its start delay has passed, the model holds vs_out at 0 V, so a slow
-  buffer could never trip comparator 3 in the model. The transistor buffer's output sits near its rail while its
-  bias comes up (design review R4), so the slow buffer case forces vs_out to vdd from bias_en for 19 clocks, just
-  inside the 20 clocks for which comparator 3 is ignored.
+- **The model's buffer started at vss.** Until its start delay had passed, the model held vs_out at 0 V, so a slow
+  buffer could never trip comparator 3 in the model. The transistor buffer's output can sit near its rail while its
+  bias comes up (design review R4), so the model's buffer now has a start level (the hook buffer_start_level), and
+  the slow buffer case sets it to vdd for a 19-clock start, just inside the 20 clocks for which comparator 3 is
+  ignored. A first cut of the case forced vs_out from the bench instead.
 - **The row slow_buffer_start_code no longer reaches the warm-up.** Its start, 10 clocks before an upward crossing,
   enters RESET about 6.5 clocks before the crossing, so the sequencer aborts RESET and TRACK begins about 1.6
   periods after bias_en. The model gives 1.62 periods of latency at that start and 0.64 for a start 3 clocks
-  earlier. The row still checks the code after an aborted RESET at slow, but not the warm-up. The logic bench
-  starts 14 clocks before the crossing, which enters RESET 10.4 clocks before it and begins TRACK 16 clocks after
-  bias_en.
+  earlier. The logic bench starts 14 clocks before the crossing, which enters RESET 10.4 clocks before it and
+  begins TRACK 16 clocks after bias_en, and the row now starts there too (below, whole-circuit runs).
 - **The RTL aborts RESET up to 9 clocks after entry.** Sweeping the start in the model, RESET returns to ARM when
   ip_pos rises up to 8.7 clocks after entry and is kept from 9.2 clocks on, against "less than 8 clocks" in the
   sequence table. ABORT_CLOCKS = 13 covers the synchroniser and debounce (about 4 clocks) with a clock to spare. The
