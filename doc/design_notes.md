@@ -689,7 +689,8 @@ sequencer would. error_pct reads 7.5% for the same reason at 1.2 V, where the tr
   clocks before an upward crossing. The logic bench's sweep on the model shows that RESET is then abandoned (ip_pos
   rises about 5 clocks after RESET is entered, against the 13 that the sequencer needs), so TRACK began 1.6
   periods after bias_en, long after the 20 clocks for which comparator 3 is ignored, and the run tested nothing of
-  the warm-up. The start is now 14 clocks before the crossing (start_offset 4.572754 ms): at slow and 0.435 V the
+  the warm-up. The arbiter at slow confirms it on transistors: code 0 after 1.622 periods from the old start. The
+  start is now 14 clocks before the crossing (start_offset 4.572754 ms): at slow and 0.435 V the
   arbiter returned code 0 after 0.645 periods (`signoff sim signoff/bukvos.toml arbiter --corner slow --at
   amplitude=0.435 --at start_offset=4.572754e-3`, sampler extracted). The new row slow_buffer_start_latency holds
   that run below one period, so an abandoned RESET cannot pass it again unnoticed.
