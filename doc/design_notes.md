@@ -695,6 +695,12 @@ sequencer would. error_pct reads 7.5% for the same reason at 1.2 V, where the tr
   amplitude=0.435 --at start_offset=4.572754e-3`, sampler extracted). The new row slow_buffer_start_latency holds
   that run below one period, so an abandoned RESET cannot pass it again unnoticed.
 
+- **The flow broke under a parallel make.** Once `make test` ran the unit tests beside the sign-off with `make -j 3`,
+  the decision build test's `make decision` in a fresh copy inherited the job server, and the stock flow's own make
+  ran its steps in parallel and stopped ("No rule to make target ... 2_1_floorplan.sdc"), on the CI of commit
+  41de784. scripts/flow.sh now clears MAKEFLAGS and runs the flow with one job; `make -j 3 routed` in a fresh copy
+  then built the routed netlist in 1 min 42 s.
+
 ## Layout
 
 The sampler core is drawn by layout/sampler.tcl (`make layout`, from the kit's Magic generators) and signed off
