@@ -460,6 +460,11 @@ scripts/synth.tcl is retired.
 - **Lighter comparator load.** Each comparator output now drives one sg13g2_buf_1 input buffer and its wire instead
   of three gates. Powered down at fast the comparators draw 1.66 nA, against 3.02 nA on the synthesised netlist,
   because less thin-oxide gate hangs on each high output.
+- **The flow broke under a parallel make.** Once `make test` ran the unit tests beside the sign-off with `make -j 3`,
+  the decision build test's `make decision` in a fresh copy inherited the job server, and the stock flow's own make
+  ran its steps in parallel and stopped ("No rule to make target ... 2_1_floorplan.sdc"), on the CI of commit
+  41de784. scripts/flow.sh now clears MAKEFLAGS and runs the flow with one job; `make -j 3 routed` in a fresh copy
+  then built the routed netlist in 1 min 42 s.
 
 ## Logic bench
 
@@ -643,6 +648,15 @@ d_cosim), each started one clock after an upward crossing.
   supply that starts at 1 mV converges at every corner, with the electrodes at the rectifier's level (ratio 1.0001)
   and the gates below 28 mV. This was a bench fault, not a circuit one (`signoff sim signoff/bukvos.toml
   power_sequence --corner C`, schematic blocks and the extracted sampler).
+- **The slow buffer start no longer reached the warm-up.** The row slow_buffer_start_code started the decision 10
+  clocks before an upward crossing. The logic bench's sweep on the model shows that RESET is then abandoned (ip_pos
+  rises about 5 clocks after RESET is entered, against the 13 that the sequencer needs), so TRACK began 1.6
+  periods after bias_en, long after the 20 clocks for which comparator 3 is ignored, and the run tested nothing of
+  the warm-up. The arbiter at slow confirms it on transistors: code 0 after 1.622 periods from the old start. The
+  start is now 14 clocks before the crossing (start_offset 4.572754 ms): at slow and 0.435 V the
+  arbiter returned code 0 after 0.645 periods (`signoff sim signoff/bukvos.toml arbiter --corner slow --at
+  amplitude=0.435 --at start_offset=4.572754e-3`, sampler extracted). The new row slow_buffer_start_latency holds
+  that run below one period, so an abandoned RESET cannot pass it again unnoticed.
 
 ## Model
 
@@ -684,22 +698,6 @@ With the divider drawn with two units of C_B (tests/cases/sampler_divider_two_un
 a scratch copy), the sampler deck reads a gain of 0.3312 at tt and the model's slope error is +14.2%. It is not
 +33% because the model's comparator 3 trips on the overrange tap at 1.17 and 1.30 V and holds V_S there, as the
 sequencer would. error_pct reads 7.5% for the same reason at 1.2 V, where the transistor transfer has no sequencer.
-
-- **The slow buffer start no longer reached the warm-up.** The row slow_buffer_start_code started the decision 10
-  clocks before an upward crossing. The logic bench's sweep on the model shows that RESET is then abandoned (ip_pos
-  rises about 5 clocks after RESET is entered, against the 13 that the sequencer needs), so TRACK began 1.6
-  periods after bias_en, long after the 20 clocks for which comparator 3 is ignored, and the run tested nothing of
-  the warm-up. The arbiter at slow confirms it on transistors: code 0 after 1.622 periods from the old start. The
-  start is now 14 clocks before the crossing (start_offset 4.572754 ms): at slow and 0.435 V the
-  arbiter returned code 0 after 0.645 periods (`signoff sim signoff/bukvos.toml arbiter --corner slow --at
-  amplitude=0.435 --at start_offset=4.572754e-3`, sampler extracted). The new row slow_buffer_start_latency holds
-  that run below one period, so an abandoned RESET cannot pass it again unnoticed.
-
-- **The flow broke under a parallel make.** Once `make test` ran the unit tests beside the sign-off with `make -j 3`,
-  the decision build test's `make decision` in a fresh copy inherited the job server, and the stock flow's own make
-  ran its steps in parallel and stopped ("No rule to make target ... 2_1_floorplan.sdc"), on the CI of commit
-  41de784. scripts/flow.sh now clears MAKEFLAGS and runs the flow with one job; `make -j 3 routed` in a fresh copy
-  then built the routed netlist in 1 min 42 s.
 
 ## Layout
 
