@@ -127,7 +127,8 @@ the entry says otherwise.
      - logic_power derives the sequencer's reset from en and vdd_logic, released through a two-flop synchroniser.
        Only rst_n clears the retention latches.
      - Own rows ``logic_power_retained``, ``logic_power_cleared`` and ``logic_power_reset_held`` on the
-       ``logic_power`` bench, every corner. The whole-IP power bench does not run yet.
+       ``logic_power`` bench, every corner. The logic bench's case of en low in TRACK keeps vcr, valid and over
+       through en and decides again at the next start (model with the RTL).
    * - C3
      - The real crossing falls 3 clocks after RESET entry. The debounced exit comes at clock 8 and is accepted, but
        mid_rst never turned on and vs was never reset.
@@ -285,11 +286,12 @@ the entry says otherwise.
    * - R27
      - CI took 35 to 40 minutes on 8 cores against 30, before the model, logic and flow benches.
      - Minor
-     - Not met. No run that a locked row reads was shortened. The CI of 9b494ab, which adds the bootstrap,
-       power_active and sequencer_power benches and a powered-down run that finishes, took 34 minutes on 8 cores
-       (236 CPU-minutes) with ``make crossings`` running at nice 19 beside it, and that of ccbc03f 35 minutes with
-       nothing else on the machine.
-     - ``ci_time`` in signoff/pending.
+     - No run that a locked row reads was shortened. The CI of 9b494ab took 34 minutes on 8 cores and that of
+       ccbc03f 35 minutes. The unit and RTL tests now run beside the sign-off, and the project rows with the longest
+       runs (power_active, the arbiter runs after a flip) are listed first. The CI of 7a6623f, with the model, logic,
+       flow and power_sequence benches and three faults in the main configuration, took 22 minutes (1323 s, 145
+       CPU-minutes).
+     - The whole ``.ci/run`` of 7a6623f on a clean clone with an empty HOME.
    * - R28
      - Kit typical Liberty, 46 sg13g2_dfrbpq_1 at 32.768 kHz: about 40 nA of clock and 20 nA of leakage against the
        sequencer's 60 nA budget, more at the bench's 20 ns clock edge, which lies beyond the tables.

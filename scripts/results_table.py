@@ -72,7 +72,7 @@ SOURCES = {
     "ladder": "ladder, schematic",
     "port_switch": "port_switch, schematic",
     "logic_power": "logic_power, schematic",
-    "model": "model bench, model from block runs (sampler extracted) against transistors",
+    "model": "model bench, model with parameters from block runs (sampler extracted)",
     "logic": "logic bench, model and the RTL in Verilator, Icarus reset test",
     "flow": "flow, routed sequencer, OpenSTA at slow and fast",
 }
@@ -122,7 +122,7 @@ def corner_table(values_csv, specs, pending):
             cells.append(f"{min(values, key=lambda value: margin(row, value)):.4g}" if values else "")
         least = min(margin(row, value) for value, _, _ in found[name])
         unit = row.get("unit", "")
-        state = (f"{least:.3g} {unit}" if least >= 0 else f"missed by {-least:.3g} {unit}").strip()
+        state = (f"{least:.4g} {unit}" if least >= 0 else f"missed by {-least:.4g} {unit}").strip()
         if least < 0 and name in pending:
             state += ", pending"
         lines.append(f"| {name} | {bounds_text(row)} | {' | '.join(cells)} | {state} | {source} |")
