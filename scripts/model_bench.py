@@ -60,6 +60,14 @@ Vdd vdd 0 {{vdd}}
 """
 
 
+# the buffer's load: three comparators, the ADC's input and the wire
+BUFFER_LOAD = """Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
+Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
+Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
+XCload vbuf 0 cap_cmim w=18.2u l=18.2u
+XCwire vbuf 0 cparasitic c=20f
+"""
+
 # the sequencer's phases through kit inverters, and the sampler loaded by the buffer and comparators
 SAMPLE_PHASE = """Rsample sample_source sample_in 1k
 Xsample_a sample_b sample_in vdd 0 sg13g2_inv_1
@@ -72,12 +80,7 @@ Xreset_b mid_rst reset_b vdd 0 sg13g2_inv_1
 Xsampler pzp vh vs sample mid_rst zero vbuf vdd 0 sampler
 Xbias vdd nbias pbias vdd 0 bias
 Xbuffer vs vbuf vbuf vdd pbias nbias vdd 0 ota
-Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
-Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
-Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
-XCload vbuf 0 cap_cmim w=18.2u l=18.2u
-XCwire vbuf 0 cparasitic c=20f
-"""
+""" + BUFFER_LOAD
 
 
 # The sampler, loaded by its buffer and comparators, on a ramp of pzp from a 100 Ohm source: vs
@@ -134,12 +137,7 @@ Rtap_high tap_high_source tap_high 1meg
 
 Xbias enable nbias pbias vdd 0 bias
 Xbuffer vs vbuf vbuf enable pbias nbias vdd 0 ota
-Xcompare_low vbuf tap_low 0 out_low vdd 0 comparator
-Xcompare_mid vbuf tap_mid 0 out_mid vdd 0 comparator
-Xcompare_high vbuf tap_high 0 out_high vdd 0 comparator
-XCload vbuf 0 cap_cmim w=18.2u l=18.2u
-XCwire vbuf 0 cparasitic c=20f
-
+""" + BUFFER_LOAD + """
 * As in the buffer's own bench: the comparators' idle tails are set only by leakage, and at slow
 * Newton fails on them without a shunt and ngspice quietly takes a transient operating point.
 .options rshunt=1e14

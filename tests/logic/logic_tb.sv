@@ -289,16 +289,21 @@ module logic_tb;
     expect_that(vcr === 2'd0 && valid === 1'b0 && over === 1'b0 && rect_off === 1'b0,
                 $sformatf("rst_n low: vcr %0d, valid %b, over %b, rect_off %b", vcr, valid, over, rect_off));
 
-    // two periods with no start
-    wait_until(reset_us + 2.0 * PERIOD_US);
-    expect_that(valid_rise_us < 0.0, "valid after the reset");
-    expect_that(rect_fall_us >= reset_us - 1.0 && rect_fall_us <= reset_us + 1.0 && rect_off === 1'b0,
-                $sformatf("rect_off fell %.1f us from rst_n, now %b", rect_fall_us - reset_us, rect_off));
-    expect_that(vcr === 2'd0 && over === 1'b0 && valid === 1'b0, "outputs moved after the reset");
+    expect_quiet(reset_us, "rst_n", 2'd0, 1'b0);
 
     decision_after_crossing(3.0, 3, 1'b1, crossing_us);
     finish_show();
     report("rst_n low in TRACK at 0.652 V clears vcr, valid and over, and the next start decides");
+  endtask
+
+  // two periods with no start after rst_n or en fell at from_us: no valid, rect_off down since then,
+  // and vcr and over as given
+  task automatic expect_quiet(real from_us, string what, logic [1:0] code, logic over_expected);
+    wait_until(from_us + 2.0 * PERIOD_US);
+    expect_that(valid_rise_us < 0.0, $sformatf("valid after %s", what));
+    expect_that(rect_fall_us >= from_us - 1.0 && rect_fall_us <= from_us + 1.0 && rect_off === 1'b0,
+                $sformatf("rect_off fell %.1f us from %s, now %b", rect_fall_us - from_us, what, rect_off));
+    expect_that(vcr === code && over === over_expected && valid === 1'b0, $sformatf("outputs moved after %s", what));
   endtask
 
   // en low in TRACK switches the sequencer off and keeps vcr, valid and over as they were
@@ -320,12 +325,7 @@ module logic_tb;
     expect_that(vcr === 2'd3 && over === 1'b1 && valid === 1'b0,
                 $sformatf("en low: vcr %0d, valid %b, over %b", vcr, valid, over));
 
-    // two periods with no start
-    wait_until(off_us + 2.0 * PERIOD_US);
-    expect_that(valid_rise_us < 0.0, "valid after en rose");
-    expect_that(rect_fall_us >= off_us - 1.0 && rect_fall_us <= off_us + 1.0 && rect_off === 1'b0,
-                $sformatf("rect_off fell %.1f us from en, now %b", rect_fall_us - off_us, rect_off));
-    expect_that(vcr === 2'd3 && over === 1'b1 && valid === 1'b0, "outputs moved after en rose");
+    expect_quiet(off_us, "en", 2'd3, 1'b1);
 
     decision_after_crossing(0.435, 0, 1'b0, crossing_us);
     finish_show();

@@ -161,16 +161,14 @@ The configuration is of kind `models`, and signoff does not check there that a c
 block is transistors or that a figure came from a simulation. Here the corners come from signoff's own model
 headers (every deck uses `{vdd}` and no model or temperature of its own), every block in spice/ is made of the
 kit's devices and standard cells at transistor level, and every figure is printed by ngspice or by a post script
-that reads that run's ngspice output. The one exception is `sequencer_power`, a command with no corner, whose figure
-is OpenSTA's report_power on the kit's typical Liberty plus one ngspice run of the clock input cells, both made
-inside that command from an Icarus simulation that it also runs. The other is `flow`, also a command with no
-corner, whose slacks are OpenSTA's on the routed sequencer at the kit's slow and fast Liberty with a 5% derate, and
-whose violations are counted from the flow's own route and antenna reports. The model bench is a command too: it runs its own
-ngspice decks through signoff's header and netlist for the corner (the sampler extracted), builds the model's
-parameters from them, and prints the model's figures from Verilator runs of that model beside a transistor run in
-the same folder. The command `logic`, with no corner, counts the failed cases of the Verilator bench around the
-model (tests/logic/logic_tb.sv, every block at its design value) and of the Icarus reset test, and builds both
-itself (design notes, logic bench).
+that reads that run's ngspice output. Four benches are commands rather than decks:
+
+| bench | corners | what gives its figures |
+|---|---|---|
+| model | every corner | its own ngspice decks through signoff's header and netlist for the corner (sampler extracted) give the model's parameters and a transistor run of buffered V_S; Verilator runs of the model give the rest |
+| logic | none | the Verilator bench around the model (tests/logic/logic_tb.sv, every block at its design value) and the Icarus reset test, both built by the command |
+| sequencer_power | none | an Icarus run of one decision on the routed netlist, OpenSTA's report_power with the kit's typical Liberty, and one ngspice run of the cells on the clock port |
+| flow | none | OpenSTA on the routed sequencer at the kit's slow and fast Liberty with a 5% derate, and the flow's own route and antenna reports |
 
 ## Repository
 
