@@ -89,6 +89,12 @@ meas tran pzp_min_v min v(pzp)
 meas tran pzn_min_v min v(pzn)
 
 let latency_cycles = (valid_time - start_time) * 200
+
+* from the first release of pzp after RESET is entered to valid: half a period and the decision's
+* few clocks, or one period more when RESET was abandoned
+meas tran reset_entry when v(xdut.gnd_n)=$&half_supply rise=1 from=$&start_time
+meas tran first_release when v(ip_pos)=$&half_supply rise=1 from=$&reset_entry
+let release_to_valid_cycles = (valid_time - first_release) * 200
 let code = (vcr0_level gt half_supply) + 2 * (vcr1_level gt half_supply)
 let code_error = code - expected
 let over_flag = over_level gt half_supply
@@ -96,6 +102,6 @@ let electrode_min_v = pzp_min_v
 if pzn_min_v lt pzp_min_v
   let electrode_min_v = pzn_min_v
 end
-print latency_cycles code code_error over_flag electrode_min_v
+print latency_cycles release_to_valid_cycles code code_error over_flag electrode_min_v
 .endc
 .end

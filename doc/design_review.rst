@@ -44,9 +44,9 @@ the entry says otherwise.
        still sits near its rail, and comparator 3 reports overrange at any amplitude.
      - Serious
      - Comparator 3 is ignored until 20 clocks after bias_en.
-     - Own rows ``slow_buffer_start_code`` and ``slow_buffer_start_latency``: an ``arbiter`` run at slow, 0.435 V,
-       start 14 clocks before an upward crossing, so that TRACK begins inside the warm-up (a start 10 clocks before
-       it aborts RESET, design notes, logic bench); the latency row fails if RESET is abandoned. The logic bench's
+     - Own rows ``slow_buffer_start_code`` and ``slow_buffer_start_reset_kept``: an ``arbiter`` run at slow,
+       0.435 V, start 14 clocks before an upward crossing, so that TRACK begins inside the warm-up (a start 10 clocks
+       before it aborts RESET, design notes, logic bench); the second row fails if RESET is abandoned. The logic bench's
        slow buffer case starts at the same point with the model's buffer output at vdd for 19 clocks.
    * - R5
      - Fast corner, 70 C, en low. A 100-cell sequencer leaks 31 to 36 nA at -40 C and more at 70 C, against 50 nA

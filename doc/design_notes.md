@@ -655,8 +655,13 @@ d_cosim), each started one clock after an upward crossing.
   the warm-up. The arbiter at slow confirms it on transistors: code 0 after 1.622 periods from the old start. The
   start is now 14 clocks before the crossing (start_offset 4.572754 ms): at slow and 0.435 V the
   arbiter returned code 0 after 0.645 periods (`signoff sim signoff/bukvos.toml arbiter --corner slow --at
-  amplitude=0.435 --at start_offset=4.572754e-3`, sampler extracted). The new row slow_buffer_start_latency holds
-  that run below one period, so an abandoned RESET cannot pass it again unnoticed.
+  amplitude=0.435 --at start_offset=4.572754e-3`, sampler extracted). A first row that vouched for the run held its
+  latency below one period, but `signoff sim` judges every row of a bench against whatever point it runs, so `make
+  decision` in a fresh clone (commit b2b6064) printed the right code and then failed on that row at 1.553 periods.
+  The arbiter bench now prints release_to_valid_cycles, the time from the first release of pzp after RESET is
+  entered to valid, which is 0.559 periods whenever RESET is kept (tt at 0.870 V and slow at 0.435 V from 14 clocks
+  before the crossing) and 1.560 periods from the old start, where RESET is abandoned; at 3.0 V, where the
+  overrange ends TRACK early, it reads 0.279. The row slow_buffer_start_reset_kept holds it below 0.75 periods.
 
 ## Model
 
