@@ -288,10 +288,10 @@ the entry says otherwise.
      - Minor
      - No run that a locked row reads was shortened. The CI of 9b494ab took 34 minutes on 8 cores and that of
        ccbc03f 35 minutes. The unit and RTL tests now run beside the sign-off, and the project rows with the longest
-       runs (power_active, the arbiter runs after a flip) are listed first. The CI of 7a6623f, with the model, logic,
-       flow and power_sequence benches and three faults in the main configuration, took 22 minutes (1323 s, 145
-       CPU-minutes).
-     - The whole ``.ci/run`` of 7a6623f on a clean clone with an empty HOME.
+       runs (power_active, the arbiter runs after a flip) are listed first. The CI of 37a021a, with the model, logic,
+       flow and power_sequence benches and three faults in the main configuration, took 21 minutes (1253 s, 138
+       CPU-minutes), and that of 7a6623f 22 minutes.
+     - The whole ``.ci/run`` of 37a021a on a clean clone with an empty HOME.
    * - R28
      - Kit typical Liberty, 46 sg13g2_dfrbpq_1 at 32.768 kHz: about 40 nA of clock and 20 nA of leakage against the
        sequencer's 60 nA budget, more at the bench's 20 ns clock edge, which lies beyond the tables.

@@ -28,7 +28,7 @@ no terminal pair sees more than 3.3 V while the flipped rectifier holds the port
 
 ## Results
 
-The table comes from the `.ci/run` of commit 7a6623f on a clean clone with an empty HOME. Its `signoff run
+The table comes from the `.ci/run` of commit 37a021a on a clean clone with an empty HOME. Its `signoff run
 signoff/bukvos.toml` simulated the sampler as its extracted layout (the bootstrap rows as a margin copy of that
 extraction) and every other block as a schematic with estimated wire loads, and `signoff run signoff/sampler.toml`
 judged the drawn core alone: zero DRC errors, LVS match, slope on the extracted netlist at every corner, both planted
@@ -67,7 +67,7 @@ signoff/pending say so. The table is written by scripts/results_table.py from th
 | reset_after_flip_stress | at most 3.3 V | 3.143 | 3.15 | 3.128 | 0.1498 V | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
 | reset_after_flip_electrode | at least -0.1 V | -0.03791 | -0.02817 | -0.04973 | 0.05027 V | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
 | slow_buffer_start_code | 0 |  | 0 |  | 0 | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
-| slow_buffer_start_latency | at most 1 cycles |  | 0.6449 |  | 0.3551 cycles | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
+| slow_buffer_start_reset_kept | at most 0.75 cycles |  | 0.5594 |  | 0.1906 cycles | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
 | bootstrap_margin | at least 0.9 | 0.9258 | 0.9233 | 0.9222 | 0.02219 | bootstrap, margin copy of the extracted sampler |
 | bootstrap_mismatch | at least 0.9 |  | 0.9224 |  | 0.02238 | bootstrap, margin copy of the extracted sampler |
 | port_discharge | at most 4 clocks | 1.559 | 3.313 | 1.004 | 0.6866 clocks | port_switch, schematic |
@@ -114,10 +114,11 @@ meets each edge at a breakpoint (doc/design_notes.md, whole-circuit runs). The b
 drawn core that `make margin` writes from signoff's own extraction, with 20 fF added from gate and from top to
 pgate, the node that holds the top-gate device off.
 
-That CI took 22 minutes on 8 cores (1323 s of wall time, 145 CPU-minutes) with nothing else on the machine, so
-a whole CI now keeps to the 30 minutes. The unit and RTL tests run beside the sign-off, and the project rows with the
-longest runs are listed first. The CI before it (commit 41de784) took 23 minutes and failed one unit test, which the
-flow script's fix mended (design notes, stock flow).
+That CI took 21 minutes on 8 cores (1253 s of wall time, 138 CPU-minutes) with nothing else on the machine, so a
+whole CI keeps to the 30 minutes. The unit and RTL tests run beside the sign-off, and the project rows with the
+longest runs are listed first. The two CIs before it took 22 minutes (commit 7a6623f, the same figures in every row
+but the slow buffer's, whose vouching row changed) and 23 minutes (41de784, which failed one unit test that the flow
+script's fix mended; design notes, stock flow).
 
 The datasheet (doc/datasheet.md) gives the blocks' own figures, the budgets and all plots, and doc/design_review.rst
 maps each finding of the reviews to its fix and the run that covers it. The plots below are drawn by `make plots`

@@ -97,7 +97,7 @@ The thresholds are the geometric means of the ideal points 0.435, 0.652, 0.870 a
 
 Figures come from ngspice with the kit's models, from the model, or from OpenSTA on the routed sequencer. The sampler
 is its extracted layout (Magic, capacitance only) in every bench that holds it, and every other block is a schematic
-with estimated wire loads. "CI" means the `signoff run signoff/bukvos.toml` in the `.ci/run` of commit 7a6623f on a
+with estimated wire loads. "CI" means the `signoff run signoff/bukvos.toml` in the `.ci/run` of commit 37a021a on a
 clean clone. A bench named alone means `signoff sim signoff/bukvos.toml BENCH --corner C`, run once at each corner
 while designing. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs), fast (ff, 1.32 V, 70 C, passives
 bcs).
@@ -141,7 +141,7 @@ sample. The table is written by `python3 scripts/results_table.py build/signoff/
 | reset_after_flip_stress | at most 3.3 V | 3.143 | 3.15 | 3.128 | 0.1498 V | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
 | reset_after_flip_electrode | at least -0.1 V | -0.03791 | -0.02817 | -0.04973 | 0.05027 V | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
 | slow_buffer_start_code | 0 |  | 0 |  | 0 | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
-| slow_buffer_start_latency | at most 1 cycles |  | 0.6449 |  | 0.3551 cycles | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
+| slow_buffer_start_reset_kept | at most 0.75 cycles |  | 0.5594 |  | 0.1906 cycles | arbiter, whole IP, sampler extracted, sequencer RTL under d_cosim |
 | bootstrap_margin | at least 0.9 | 0.9258 | 0.9233 | 0.9222 | 0.02219 | bootstrap, margin copy of the extracted sampler |
 | bootstrap_mismatch | at least 0.9 |  | 0.9224 |  | 0.02238 | bootstrap, margin copy of the extracted sampler |
 | port_discharge | at most 4 clocks | 1.559 | 3.313 | 1.004 | 0.6866 clocks | port_switch, schematic |
@@ -223,7 +223,7 @@ than the schematic's with its 10 fF estimate on vs (-0.447% at tt, design notes,
 ## Threshold budget
 
 Thresholds are referred to 2·V_OC (sampler extracted, search on held levels to 0.1%). Every column comes from the
-CI of commit 7a6623f, which gave the same figures as that of 9b494ab; the sigma is read from the 30 run logs.
+CI of commit 37a021a, which gave the same figures as those of 7a6623f and 9b494ab; the sigma is read from the 30 run logs.
 
 | threshold | ideal | nominal tt | nominal slow | nominal fast | tt, mean ± 3 sigma of 30 samples | sigma | limit |
 |---|---|---|---|---|---|---|---|
@@ -243,7 +243,7 @@ mismatch draws fell on the devices in another order, gave 0.66% at the low thres
 
 ## Current budget
 
-Active, one decision at 0.870 V at tt (CI of 7a6623f):
+Active, one decision at 0.870 V at tt (CI of 37a021a):
 
 | part | current | limit | source |
 |---|---|---|---|
@@ -271,7 +271,7 @@ The ladder draws 144 nA at fast against the 100 nA planned, because rhigh is 25%
 70 C.
 
 Powered down (en low throughout, the routed sequencer's cells unpowered, the retention latches at code 3 with over
-and valid and every comparator output high), fast, 70 C, CI of 7a6623f:
+and valid and every comparator output high), fast, 70 C, CI of 37a021a:
 
 | block | current |
 |---|---|
@@ -309,7 +309,7 @@ the rest of the records.
 
 The divider's gain reaches the model through the sampler's block run on the drawn core. With the divider drawn with
 two units of C_B (the planted fault model_divider_two_units), that run reads a gain of 0.331 and the model's slope
-error is +14.0 to +14.2% at the three corners (fault run in the CI of 7a6623f), against ±1.5%. It is not +33%
+error is +14.0 to +14.2% at the three corners (fault run in the CI of 37a021a), against ±1.5%. It is not +33%
 because the model's comparator 3 then trips on the overrange tap at the top of the range and holds V_S early, as
 the sequencer would.
 
