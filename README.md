@@ -148,10 +148,11 @@ scripts in $FLOW_HOME and `signoff` installed), from the repository's root:
 | `bash .ci/run` | installs the Debian and Python packages it needs, builds everything from source, runs the unit tests, the RTL tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make decision` prints the build steps, then one line of the run's figures (`valid_time`, `code`, `code_error`,
-`latency_cycles`, the held V_S on vs_out as `vs_out_v`, `gate_max_v`, `stress_max_v`, `electrode_min_v`) and the
-arbiter rows that they meet, in about 5 minutes on one core (4 min 52 s in a fresh clone of commit 6297d0f; 9 at
-1.30 V, which runs at reltol 1e-4). At 0.870 V
-it prints code 2, a latency of 1.553 periods and vs_out_v near 0.317 V. `make test` is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
+`latency_cycles`, `release_to_valid_cycles`, the held V_S on vs_out as `vs_out_v`, `gate_max_v`, `stress_max_v`,
+`electrode_min_v`) and the arbiter rows that they meet. In a fresh clone of commit a116ebc with an empty HOME it
+took 5 min 21 s, of which the stock flow took 80 s and the arbiter run 3 min 32 s (about 9 minutes at 1.30 V, which
+runs at reltol 1e-4). At 0.870 V it prints code 2, a latency of 1.553 periods and vs_out_v = 0.31654 V. `make test`
+is what .ci/run calls. `make plots` redraws the PNG files in doc/ from the last sign-off run.
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the typical, slow and
 fast corners with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only

@@ -662,6 +662,11 @@ d_cosim), each started one clock after an upward crossing.
   entered to valid, which is 0.559 periods whenever RESET is kept (tt at 0.870 V and slow at 0.435 V from 14 clocks
   before the crossing) and 1.560 periods from the old start, where RESET is abandoned; at 3.0 V, where the
   overrange ends TRACK early, it reads 0.279. The row slow_buffer_start_reset_kept holds it below 0.75 periods.
+- **Both README commands on fresh clones.** `.ci/run` on clean clones with an empty HOME: commit 41de784 failed one
+  unit test (the flow under a parallel make, above under stock flow) after 23 minutes; 7a6623f passed in 22 minutes
+  and 37a021a in 21 minutes (1253 s), each with SIGNOFF OPEN for bukvos (47 of 48 spec items, the miss
+  active_current on signoff/pending) and SIGNOFF PASS for the sampler. `make decision` on a fresh clone of a116ebc
+  with an empty HOME printed code 2, latency 1.553 periods and vs_out_v 0.31654 V and exited 0 after 5 min 21 s.
 
 ## Model
 
